@@ -1,0 +1,47 @@
+CELLS := lna_input lna_tank bias_mirror bias_ref
+BENCHES := ac noise sp startup function iip3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+BASE_PYTHON := $(shell readlink -f "$$(command -v python3)")
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all schematics netlists venv sim check test signoff clean
+
+all: netlists venv
+
+# SCHEMATICS
+# The .sch and .sym files are typed out from design/src and committed beside it.
+schematics:
+	python3 design/schematics.py $(CELLS)
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: design/%.sch design/%.sym design/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile design/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/netlist $< >build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no .subckt $* in $@"; exit 1; }
+
+# PYTHON
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# RUNS
+sim: netlists venv
+	@for bench in $(BENCHES); do signoff sim signoff/klaro_lna.toml $$bench --corner tt || exit 1; done
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists venv
+	signoff run signoff/klaro_lna.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

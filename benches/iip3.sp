@@ -1,0 +1,31 @@
+* klaro-lna iip3: two tones 10.23 MHz either side of each band centre, -35 dBm each from 50 ohm
+* Every product is a multiple of 10.23 MHz, so the whole 97.75 ns periods of the second half hold them all.
+.include design/klaro_lna.spice
+.include benches/board.spice
+.include benches/fixture.spice
+.param band=0 f0=1.2276e9 tone=11.25m
+VDD vdd 0 {vdd}
+V1 emf mid dc 0 sin(0 {tone} {f0 - 10.23e6})
+V2 mid 0 dc 0 sin(0 {tone} {f0 + 10.23e6})
+RS emf in 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* L2
+tran 10p 200n 0 10p
+let v_out = v(out)
+let v_emf = v(emf)
+wrdata iip3_l2.dat v_out v_emf
+
+* L1
+alterparam band=1
+alterparam f0=1.57542e9
+reset
+tran 10p 200n 0 10p
+let v_out = v(out)
+let v_emf = v(emf)
+wrdata iip3_l1.dat v_out v_emf
+.endc
+.end

@@ -1,0 +1,32 @@
+* klaro-lna noise: noise referred to the source EMF in both bands
+* The source resistor is noiseless, so the figure is F = 1 + vn^2/(4 k 290 K 50 ohm) at any temperature.
+.include design/klaro_lna.spice
+.include benches/board.spice
+.include benches/fixture.spice
+.param band=0 f0=1.2276e9
+.options sparse
+VDD vdd 0 {vdd}
+V1 emf 0 dc 0 ac 1
+RS emf in 50 noisy=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* L2
+noise v(out) v1 lin 21 1.21737e9 1.23783e9
+setplot noise1
+let inoise = inoise_spectrum
+wrdata noise_l2.dat inoise
+destroy all
+
+* L1
+alterparam band=1
+alterparam f0=1.57542e9
+reset
+noise v(out) v1 lin 21 1.56519e9 1.58565e9
+setplot noise1
+let inoise = inoise_spectrum
+wrdata noise_l1.dat inoise
+.endc
+.end

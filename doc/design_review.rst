@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was read against the requirements before any design work, by reviewers with no part in it. They worked
+concrete cases by hand and from the kit and ngspice sources, without circuit simulation. A second reading of the plan
+later added two cases on layout and extraction. Each case below held for the plan. The last column names the test or
+run that covers it now, or the open item that waits for the part not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ngspice adds the nominal-temperature offset to a resistor's temp, so a source resistor at temp=16.85 makes
+       the noise of 317 K and a true 3.72 dB NF reads 3.50 dB.
+     - serious
+     - The source resistor is noiseless (noisy=0) and F = 1 + vn²/(4·k·290 K·50 Ω) with vn referred to the EMF.
+     - The NF measurement test, where a plain 50 Ω resistor at T reads 1 + T/290 (3.09 dB at 27 C, 3.49 dB at 85 C).
+   * - 2
+     - Gain is Qt·Lt/(2·Ls) once matched, and with Lt 3.2 nH and Ls 1.0 nH ss_hot falls to 17.2 to 17.6 dB.
+     - serious
+     - Ls 0.9 nH and Lt 3.8 nH (Lt/Ls of 4.2), tt target 21.5 dB.
+     - The ac bench at ss_hot in both bands (gain_l2, gain_l1).
+   * - 3
+     - The kit's rfmode=1 adds 40 Ω of gate resistance per instance that fingers do not divide. A single M1 gives
+       NF 3.75 dB in L2. rfmode=0 gives none, and extraction drops rfmode.
+     - serious
+     - M1 is 20 repeated rfmode=1 instances, 2 Ω in parallel. The extracted run must carry the same resistance or
+       list the difference.
+     - The noise bench in both bands. The gate-resistance share and the extracted run are open items.
+   * - 4
+     - With the start-up cut, M1 carries under 1 µA at 30 and 100 µs, so a plain settle figure reads 0%. A PWL
+       supply with no dc value solves the operating point at 0 V.
+     - serious
+     - The settle figure reads 100% when the end current lies outside 0.4 to 2.5 times the band's design current.
+       The supply is dc {vdd} with its PWL ramp.
+     - The startup_cut planted fault, which must fail settle_l2, and the settle measurement test.
+   * - 5
+     - A transient written as .tran 20p 100u steps at 20 ps, 5·10⁶ steps a run, hours of CPU.
+     - serious
+     - Every transient states its maximum step: 20 ns in startup, 20 ps in function, 10 ps in iip3.
+     - A whole CI run with each bench's time read from the sign-off logs.
+   * - 6
+     - Rg of 100 kΩ with a 100 pF board DC block holds M1's gate 75 mV short at 30 µs.
+     - minor
+     - Rg is 20 kΩ and Cm 47 pF, so Rg·(Cm + Ctot) is about 1 µs.
+     - startup at ss_cold in L1.
+   * - 7
+     - A 700 µm tank switch leaks about 14 µA at ff, 85 C and 1.08 V in L1, so a 100 kΩ pull-up lets the node fall
+       to 0 V and the off switch shunts the L1 tank.
+     - minor
+     - Each switch node is pulled up in L1 by a PMOS that the local BAND inverter turns on.
+     - The crossing run at ff, 85 C, 1.08 V (open item).
+   * - 8
+     - The Cgs rule left out the off Cext branch, and the tank bank the series off capacitance of its switch.
+     - minor
+     - Gate load in L1 of 0.85·Ctot(L1) or less at ff_cold, and both banks sized with the off switch in series.
+     - The ac bench in both bands at every corner.
+   * - 9
+     - The rows held to the extracted circuit (gain, NF, S11, K, B1, model error) run in the configuration of kind
+       models, which judges schematics. Once a block is drawn its wire load goes to zero, so a run could see
+       neither estimated nor extracted wiring (0.3 pF more at OUT detunes L1 by about 5% and 2 dB).
+     - serious
+     - The ac, noise, sp and model benches must load the extracted netlists of every drawn block, and a wire load
+       is zeroed only in runs that use that extraction. Until then these rows are judged on schematics with
+       estimated wire loads, which the pending list says.
+     - Not built yet: the open item extracted_rows.
+   * - 10
+     - Three blocks drawn apart leave the OUT, VG and VCAS routes in no layout, so they are never checked, extracted
+       or simulated, and coupling from OUT to RFIN is missed.
+     - serious
+     - A core layout places and routes the three blocks and passes DRC, LVS and extraction, and its netlist serves
+       the extracted rows. The estimated loads on the wires between blocks stay until then.
+     - Not built yet: the open item core_layout.

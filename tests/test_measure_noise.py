@@ -1,0 +1,48 @@
+import numpy as np
+import pytest
+
+from test_measure_table import assert_fails, figures, replace_line, run_script, write_table
+
+BOLTZMANN = 1.380649e-23
+CENTRES = {"l2": 1.2276e9, "l1": 1.57542e9}
+EDGE = 10.23e6
+
+
+def write_resistor(folder, band, kelvin, slope=0.0, low=-30e6, high=30e6):
+    """A 50 ohm resistor at a temperature that may change linearly with frequency."""
+    frequency = CENTRES[band] + np.linspace(low, high, 41) + 0.41e6
+    temperature = kelvin + slope * (frequency - CENTRES[band])
+    write_table(folder / f"noise_{band}.dat",
+                {"frequency": frequency, "inoise": np.sqrt(4 * BOLTZMANN * temperature * 50)})
+
+
+def test_resistor_at_two_temperatures(tmp_path):
+    write_resistor(tmp_path, "l2", 300.15)
+    write_resistor(tmp_path, "l1", 358.15)
+    values = figures(run_script("noise", tmp_path))
+    assert list(values) == ["nf_l2_db", "nf_l1_db"]
+    assert values["nf_l2_db"] == pytest.approx(3.0856, abs=1e-3)
+    assert values["nf_l1_db"] == pytest.approx(3.4928, abs=1e-3)
+
+
+@pytest.mark.parametrize("slope", [-1e-6, 1e-6])
+def test_worst_point_on_either_edge(tmp_path, slope):
+    write_resistor(tmp_path, "l2", 290.0, slope)
+    write_resistor(tmp_path, "l1", 290.0, -slope)
+    values = figures(run_script("noise", tmp_path))
+    worst = 10 * np.log10(1 + (290.0 + 1e-6 * EDGE) / 290)
+    assert values["nf_l2_db"] == pytest.approx(worst, abs=1e-4)
+    assert values["nf_l1_db"] == pytest.approx(worst, abs=1e-4)
+
+
+def test_band_not_covered_fails(tmp_path):
+    write_resistor(tmp_path, "l2", 300.15, high=9e6)
+    write_resistor(tmp_path, "l1", 300.15)
+    assert_fails(run_script("noise", tmp_path), "noise_l2.dat: record runs")
+
+
+def test_garbled_line_fails(tmp_path):
+    write_resistor(tmp_path, "l2", 300.15)
+    write_resistor(tmp_path, "l1", 300.15)
+    replace_line(tmp_path / "noise_l2.dat", 3, " 1.2e9 9.1e-10 extra")
+    assert_fails(run_script("noise", tmp_path), "line 4 has 3 fields")

@@ -1,0 +1,39 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["lna_input", "lna_tank", "bias_mirror", "bias_ref"]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_schematic_is_typed_out_from_its_device_list(cell, tmp_path):
+    sys.path.insert(0, str(ROOT / "design"))
+    import schematics
+
+    ports, devices = schematics.parse(ROOT / "design" / "src" / f"{cell}.dev")
+    assert (ROOT / "design" / f"{cell}.sch").read_text() == schematics.schematic(cell, ports, devices)
+    assert (ROOT / "design" / f"{cell}.sym").read_text() == schematics.symbol(cell, ports)
+
+
+def test_netlist_has_no_multiplier_on_own_subcircuits():
+    for cell in CELLS:
+        text = (ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0][0] in "xX" and words[-1] in CELLS:
+                pytest.fail(f"{cell}: {line}")
+            if words and words[0][0] in "xX" and any(word.startswith("m=") and word != "m=1" for word in words):
+                pytest.fail(f"{cell}: multiplier in {line}")
+
+
+def test_unknown_pin_is_refused(tmp_path):
+    source = tmp_path / "bad.dev"
+    source.write_text("ports A:in VSS:io\nM1 sg13_lv_nmos D=A G=A S=VSS B=VSS X=A w=1u l=0.13u ng=1\n")
+    result = subprocess.run([sys.executable, "-c", f"import sys; sys.path.insert(0, '{ROOT / 'design'}'); import schematics; "
+                             f"from pathlib import Path; p, d = schematics.parse(Path('{source}')); schematics.schematic('bad', p, d)"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "unknown" in result.stderr + result.stdout

@@ -3,7 +3,7 @@
 * BOARD
 * Cm and Lg in series from the 50 ohm source to RFIN, Ls from SRC to LSGND. Each inductor's loss is a
 * series resistor for its Q at the band centre in use, fixed over any sweep.
-.subckt board IN RFIN SRC LSGND f0=1.2276e9 cm=47p lg=16n ls=0.9n q=30
+.subckt board IN RFIN SRC LSGND f0=1.2276e9 cm=47p lg=14n ls=0.9n q=30
 CM IN NG {cm}
 LG NG NGR {lg}
 RLG NGR RFIN {6.283185307*f0*lg/q}

@@ -320,7 +320,7 @@ C {lab_pin.sym} 60 2110 0 1 {name=l318 lab=MIDB}
 C {lab_pin.sym} 20 2080 0 0 {name=l319 lab=IREF}
 C {lab_pin.sym} 60 2050 0 1 {name=l320 lab=VDD}
 C {lab_pin.sym} 60 2080 0 1 {name=l321 lab=VDD}
-T {37.5 uA, adds about 1.55 mA in M1} 80 2120 0 0 0.2 0.2 {}
+T {50 uA, adds about 2.1 mA in M1} 80 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2080 0 0 {name=MSRCB_2 w=4u l=1u ng=1}
 C {lab_pin.sym} 420 2110 0 1 {name=l324 lab=MIDB}
 C {lab_pin.sym} 380 2080 0 0 {name=l325 lab=IREF}
@@ -391,187 +391,237 @@ C {lab_pin.sym} 780 2510 0 1 {name=l389 lab=MIDB}
 C {lab_pin.sym} 740 2480 0 0 {name=l390 lab=IREF}
 C {lab_pin.sym} 780 2450 0 1 {name=l391 lab=VDD}
 C {lab_pin.sym} 780 2480 0 1 {name=l392 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2480 0 0 {name=MCASB_1 w=8u l=1u ng=2}
-C {lab_pin.sym} 1140 2510 0 1 {name=l394 lab=VG}
-C {lab_pin.sym} 1100 2480 0 0 {name=l395 lab=VPCB}
-C {lab_pin.sym} 1140 2450 0 1 {name=l396 lab=MIDB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2480 0 0 {name=MSRCB_16 w=4u l=1u ng=1}
+C {lab_pin.sym} 1140 2510 0 1 {name=l394 lab=MIDB}
+C {lab_pin.sym} 1100 2480 0 0 {name=l395 lab=IREF}
+C {lab_pin.sym} 1140 2450 0 1 {name=l396 lab=VDD}
 C {lab_pin.sym} 1140 2480 0 1 {name=l397 lab=VDD}
-T {gate at VDD in L1 turns the branch off} 1160 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2480 0 0 {name=MCASB_2 w=8u l=1u ng=2}
-C {lab_pin.sym} 1500 2510 0 1 {name=l400 lab=VG}
-C {lab_pin.sym} 1460 2480 0 0 {name=l401 lab=VPCB}
-C {lab_pin.sym} 1500 2450 0 1 {name=l402 lab=MIDB}
-C {lab_pin.sym} 1500 2480 0 1 {name=l403 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 2480 0 0 {name=MCASB_3 w=8u l=1u ng=2}
-C {lab_pin.sym} 1860 2510 0 1 {name=l405 lab=VG}
-C {lab_pin.sym} 1820 2480 0 0 {name=l406 lab=VPCB}
-C {lab_pin.sym} 1860 2450 0 1 {name=l407 lab=MIDB}
-C {lab_pin.sym} 1860 2480 0 1 {name=l408 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 2680 0 0 {name=MCASB_4 w=8u l=1u ng=2}
-C {lab_pin.sym} 60 2710 0 1 {name=l410 lab=VG}
-C {lab_pin.sym} 20 2680 0 0 {name=l411 lab=VPCB}
-C {lab_pin.sym} 60 2650 0 1 {name=l412 lab=MIDB}
-C {lab_pin.sym} 60 2680 0 1 {name=l413 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2680 0 0 {name=MCASB_5 w=8u l=1u ng=2}
-C {lab_pin.sym} 420 2710 0 1 {name=l415 lab=VG}
-C {lab_pin.sym} 380 2680 0 0 {name=l416 lab=VPCB}
-C {lab_pin.sym} 420 2650 0 1 {name=l417 lab=MIDB}
-C {lab_pin.sym} 420 2680 0 1 {name=l418 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 2680 0 0 {name=MCASB_6 w=8u l=1u ng=2}
-C {lab_pin.sym} 780 2710 0 1 {name=l420 lab=VG}
-C {lab_pin.sym} 740 2680 0 0 {name=l421 lab=VPCB}
-C {lab_pin.sym} 780 2650 0 1 {name=l422 lab=MIDB}
-C {lab_pin.sym} 780 2680 0 1 {name=l423 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2680 0 0 {name=MCASB_7 w=8u l=1u ng=2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2480 0 0 {name=MSRCB_17 w=4u l=1u ng=1}
+C {lab_pin.sym} 1500 2510 0 1 {name=l399 lab=MIDB}
+C {lab_pin.sym} 1460 2480 0 0 {name=l400 lab=IREF}
+C {lab_pin.sym} 1500 2450 0 1 {name=l401 lab=VDD}
+C {lab_pin.sym} 1500 2480 0 1 {name=l402 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 2480 0 0 {name=MSRCB_18 w=4u l=1u ng=1}
+C {lab_pin.sym} 1860 2510 0 1 {name=l404 lab=MIDB}
+C {lab_pin.sym} 1820 2480 0 0 {name=l405 lab=IREF}
+C {lab_pin.sym} 1860 2450 0 1 {name=l406 lab=VDD}
+C {lab_pin.sym} 1860 2480 0 1 {name=l407 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 2680 0 0 {name=MSRCB_19 w=4u l=1u ng=1}
+C {lab_pin.sym} 60 2710 0 1 {name=l409 lab=MIDB}
+C {lab_pin.sym} 20 2680 0 0 {name=l410 lab=IREF}
+C {lab_pin.sym} 60 2650 0 1 {name=l411 lab=VDD}
+C {lab_pin.sym} 60 2680 0 1 {name=l412 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2680 0 0 {name=MSRCB_20 w=4u l=1u ng=1}
+C {lab_pin.sym} 420 2710 0 1 {name=l414 lab=MIDB}
+C {lab_pin.sym} 380 2680 0 0 {name=l415 lab=IREF}
+C {lab_pin.sym} 420 2650 0 1 {name=l416 lab=VDD}
+C {lab_pin.sym} 420 2680 0 1 {name=l417 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 2680 0 0 {name=MCASB_1 w=8u l=1u ng=2}
+C {lab_pin.sym} 780 2710 0 1 {name=l419 lab=VG}
+C {lab_pin.sym} 740 2680 0 0 {name=l420 lab=VPCB}
+C {lab_pin.sym} 780 2650 0 1 {name=l421 lab=MIDB}
+C {lab_pin.sym} 780 2680 0 1 {name=l422 lab=VDD}
+T {gate at VDD in L1 turns the branch off} 800 2720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2680 0 0 {name=MCASB_2 w=8u l=1u ng=2}
 C {lab_pin.sym} 1140 2710 0 1 {name=l425 lab=VG}
 C {lab_pin.sym} 1100 2680 0 0 {name=l426 lab=VPCB}
 C {lab_pin.sym} 1140 2650 0 1 {name=l427 lab=MIDB}
 C {lab_pin.sym} 1140 2680 0 1 {name=l428 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2680 0 0 {name=MCASB_8 w=8u l=1u ng=2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2680 0 0 {name=MCASB_3 w=8u l=1u ng=2}
 C {lab_pin.sym} 1500 2710 0 1 {name=l430 lab=VG}
 C {lab_pin.sym} 1460 2680 0 0 {name=l431 lab=VPCB}
 C {lab_pin.sym} 1500 2650 0 1 {name=l432 lab=MIDB}
 C {lab_pin.sym} 1500 2680 0 1 {name=l433 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 2680 0 0 {name=MCASB_9 w=8u l=1u ng=2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 2680 0 0 {name=MCASB_4 w=8u l=1u ng=2}
 C {lab_pin.sym} 1860 2710 0 1 {name=l435 lab=VG}
 C {lab_pin.sym} 1820 2680 0 0 {name=l436 lab=VPCB}
 C {lab_pin.sym} 1860 2650 0 1 {name=l437 lab=MIDB}
 C {lab_pin.sym} 1860 2680 0 1 {name=l438 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 2880 0 0 {name=MCASB_10 w=8u l=1u ng=2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 2880 0 0 {name=MCASB_5 w=8u l=1u ng=2}
 C {lab_pin.sym} 60 2910 0 1 {name=l440 lab=VG}
 C {lab_pin.sym} 20 2880 0 0 {name=l441 lab=VPCB}
 C {lab_pin.sym} 60 2850 0 1 {name=l442 lab=MIDB}
 C {lab_pin.sym} 60 2880 0 1 {name=l443 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2880 0 0 {name=MCASB_11 w=8u l=1u ng=2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2880 0 0 {name=MCASB_6 w=8u l=1u ng=2}
 C {lab_pin.sym} 420 2910 0 1 {name=l445 lab=VG}
 C {lab_pin.sym} 380 2880 0 0 {name=l446 lab=VPCB}
 C {lab_pin.sym} 420 2850 0 1 {name=l447 lab=MIDB}
 C {lab_pin.sym} 420 2880 0 1 {name=l448 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 2880 0 0 {name=MCASB_12 w=8u l=1u ng=2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 2880 0 0 {name=MCASB_7 w=8u l=1u ng=2}
 C {lab_pin.sym} 780 2910 0 1 {name=l450 lab=VG}
 C {lab_pin.sym} 740 2880 0 0 {name=l451 lab=VPCB}
 C {lab_pin.sym} 780 2850 0 1 {name=l452 lab=MIDB}
 C {lab_pin.sym} 780 2880 0 1 {name=l453 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2880 0 0 {name=MCASB_13 w=8u l=1u ng=2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2880 0 0 {name=MCASB_8 w=8u l=1u ng=2}
 C {lab_pin.sym} 1140 2910 0 1 {name=l455 lab=VG}
 C {lab_pin.sym} 1100 2880 0 0 {name=l456 lab=VPCB}
 C {lab_pin.sym} 1140 2850 0 1 {name=l457 lab=MIDB}
 C {lab_pin.sym} 1140 2880 0 1 {name=l458 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2880 0 0 {name=MCASB_14 w=8u l=1u ng=2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2880 0 0 {name=MCASB_9 w=8u l=1u ng=2}
 C {lab_pin.sym} 1500 2910 0 1 {name=l460 lab=VG}
 C {lab_pin.sym} 1460 2880 0 0 {name=l461 lab=VPCB}
 C {lab_pin.sym} 1500 2850 0 1 {name=l462 lab=MIDB}
 C {lab_pin.sym} 1500 2880 0 1 {name=l463 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 2880 0 0 {name=MCASB_15 w=8u l=1u ng=2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 2880 0 0 {name=MCASB_10 w=8u l=1u ng=2}
 C {lab_pin.sym} 1860 2910 0 1 {name=l465 lab=VG}
 C {lab_pin.sym} 1820 2880 0 0 {name=l466 lab=VPCB}
 C {lab_pin.sym} 1860 2850 0 1 {name=l467 lab=MIDB}
 C {lab_pin.sym} 1860 2880 0 1 {name=l468 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 3080 0 0 {name=MINVP w=1u l=0.13u ng=1}
-C {lab_pin.sym} 60 3110 0 1 {name=l470 lab=BANDN}
-C {lab_pin.sym} 20 3080 0 0 {name=l471 lab=BAND}
-C {lab_pin.sym} 60 3050 0 1 {name=l472 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 3080 0 0 {name=MCASB_11 w=8u l=1u ng=2}
+C {lab_pin.sym} 60 3110 0 1 {name=l470 lab=VG}
+C {lab_pin.sym} 20 3080 0 0 {name=l471 lab=VPCB}
+C {lab_pin.sym} 60 3050 0 1 {name=l472 lab=MIDB}
 C {lab_pin.sym} 60 3080 0 1 {name=l473 lab=VDD}
-T {static inverter, near minimum size} 80 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3080 0 0 {name=MINVN w=0.5u l=0.13u ng=1}
-C {lab_pin.sym} 420 3050 0 1 {name=l476 lab=BANDN}
-C {lab_pin.sym} 380 3080 0 0 {name=l477 lab=BAND}
-C {lab_pin.sym} 420 3110 0 1 {name=l478 lab=VSS}
-C {lab_pin.sym} 420 3080 0 1 {name=l479 lab=VSS}
-T {static inverter, near minimum size} 440 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 3080 0 0 {name=MPASSN w=1u l=0.5u ng=1}
-C {lab_pin.sym} 780 3050 0 1 {name=l482 lab=VPC}
-C {lab_pin.sym} 740 3080 0 0 {name=l483 lab=BANDN}
-C {lab_pin.sym} 780 3110 0 1 {name=l484 lab=VPCB}
-C {lab_pin.sym} 780 3080 0 1 {name=l485 lab=VSS}
-T {long to cut leakage into VPC in L1} 800 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3080 0 0 {name=MPASSP w=1u l=0.5u ng=1}
-C {lab_pin.sym} 1140 3110 0 1 {name=l488 lab=VPC}
-C {lab_pin.sym} 1100 3080 0 0 {name=l489 lab=BAND}
-C {lab_pin.sym} 1140 3050 0 1 {name=l490 lab=VPCB}
-C {lab_pin.sym} 1140 3080 0 1 {name=l491 lab=VDD}
-T {passes VPC where MPASSN is weak at 1.08 V} 1160 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 3080 0 0 {name=MOFF w=1u l=0.5u ng=1}
-C {lab_pin.sym} 1500 3110 0 1 {name=l494 lab=VPCB}
-C {lab_pin.sym} 1460 3080 0 0 {name=l495 lab=BANDN}
-C {lab_pin.sym} 1500 3050 0 1 {name=l496 lab=VDD}
-C {lab_pin.sym} 1500 3080 0 1 {name=l497 lab=VDD}
-T {only charges a gate node} 1520 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 3080 0 0 {name=MSRCN_1 w=4u l=1u ng=1}
-C {lab_pin.sym} 1860 3110 0 1 {name=l500 lab=NBIAS}
-C {lab_pin.sym} 1820 3080 0 0 {name=l501 lab=IREF}
-C {lab_pin.sym} 1860 3050 0 1 {name=l502 lab=VDD}
-C {lab_pin.sym} 1860 3080 0 1 {name=l503 lab=VDD}
-T {5 uA, not cascoded so VPC cannot latch off} 1880 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 3280 0 0 {name=MSRCN_2 w=4u l=1u ng=1}
-C {lab_pin.sym} 60 3310 0 1 {name=l506 lab=NBIAS}
-C {lab_pin.sym} 20 3280 0 0 {name=l507 lab=IREF}
-C {lab_pin.sym} 60 3250 0 1 {name=l508 lab=VDD}
-C {lab_pin.sym} 60 3280 0 1 {name=l509 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3280 0 0 {name=MDION w=4u l=1u ng=1}
-C {lab_pin.sym} 420 3250 0 1 {name=l511 lab=NBIAS}
-C {lab_pin.sym} 380 3280 0 0 {name=l512 lab=NBIAS}
-C {lab_pin.sym} 420 3310 0 1 {name=l513 lab=VSS}
-C {lab_pin.sym} 420 3280 0 1 {name=l514 lab=VSS}
-T {wide for a low Vdsat in MSINK} 440 3320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 3280 0 0 {name=MSINK w=4u l=1u ng=1}
-C {lab_pin.sym} 780 3250 0 1 {name=l517 lab=VPC}
-C {lab_pin.sym} 740 3280 0 0 {name=l518 lab=NBIAS}
-C {lab_pin.sym} 780 3310 0 1 {name=l519 lab=VSS}
-C {lab_pin.sym} 780 3280 0 1 {name=l520 lab=VSS}
-T {5 uA, saturated down to VPC = 0.34 V} 800 3320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3280 0 0 {name=MDIOP w=2u l=2u ng=1}
-C {lab_pin.sym} 1140 3310 0 1 {name=l523 lab=VPC}
-C {lab_pin.sym} 1100 3280 0 0 {name=l524 lab=VPC}
-C {lab_pin.sym} 1140 3250 0 1 {name=l525 lab=VDD}
-C {lab_pin.sym} 1140 3280 0 1 {name=l526 lab=VDD}
-T {about 0.2 V across the sources, split margin with the cascodes} 1160 3320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 3280 0 0 {name=MSRCV_1 w=4u l=1u ng=1}
-C {lab_pin.sym} 1500 3310 0 1 {name=l529 lab=VCAS}
-C {lab_pin.sym} 1460 3280 0 0 {name=l530 lab=IREF}
-C {lab_pin.sym} 1500 3250 0 1 {name=l531 lab=VDD}
-C {lab_pin.sym} 1500 3280 0 1 {name=l532 lab=VDD}
-T {10 uA, runs at the triode edge at ss cold} 1520 3320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 3280 0 0 {name=MSRCV_2 w=4u l=1u ng=1}
-C {lab_pin.sym} 1860 3310 0 1 {name=l535 lab=VCAS}
-C {lab_pin.sym} 1820 3280 0 0 {name=l536 lab=IREF}
-C {lab_pin.sym} 1860 3250 0 1 {name=l537 lab=VDD}
-C {lab_pin.sym} 1860 3280 0 1 {name=l538 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 3480 0 0 {name=MSRCV_3 w=4u l=1u ng=1}
-C {lab_pin.sym} 60 3510 0 1 {name=l540 lab=VCAS}
-C {lab_pin.sym} 20 3480 0 0 {name=l541 lab=IREF}
-C {lab_pin.sym} 60 3450 0 1 {name=l542 lab=VDD}
-C {lab_pin.sym} 60 3480 0 1 {name=l543 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3480 0 0 {name=MSRCV_4 w=4u l=1u ng=1}
-C {lab_pin.sym} 420 3510 0 1 {name=l545 lab=VCAS}
-C {lab_pin.sym} 380 3480 0 0 {name=l546 lab=IREF}
-C {lab_pin.sym} 420 3450 0 1 {name=l547 lab=VDD}
-C {lab_pin.sym} 420 3480 0 1 {name=l548 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 3480 0 0 {name=MDIOV1 w=3.5u l=2u ng=1}
-C {lab_pin.sym} 780 3450 0 1 {name=l550 lab=VCAS}
-C {lab_pin.sym} 740 3480 0 0 {name=l551 lab=VCAS}
-C {lab_pin.sym} 780 3510 0 1 {name=l552 lab=VCASMID}
-C {lab_pin.sym} 780 3480 0 1 {name=l553 lab=VSS}
-T {two long diodes near threshold follow Vgs(M2) over temperature} 800 3520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 3480 0 0 {name=MDIOV2 w=3.5u l=2u ng=1}
-C {lab_pin.sym} 1140 3450 0 1 {name=l556 lab=VCASMID}
-C {lab_pin.sym} 1100 3480 0 0 {name=l557 lab=VCASMID}
-C {lab_pin.sym} 1140 3510 0 1 {name=l558 lab=VSS}
-C {lab_pin.sym} 1140 3480 0 1 {name=l559 lab=VSS}
-T {sets M1 VDS about 0.12 V above Vdsat at ss cold} 1160 3520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 3480 0 0 {name=MREP1 w=7.5u l=0.13u ng=3}
-C {lab_pin.sym} 1500 3450 0 1 {name=l562 lab=REPMID}
-C {lab_pin.sym} 1460 3480 0 0 {name=l563 lab=VG}
-C {lab_pin.sym} 1500 3510 0 1 {name=l564 lab=VSS}
-C {lab_pin.sym} 1500 3480 0 1 {name=l565 lab=VSS}
-T {M1 / 40, same L and finger width} 1520 3520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 3480 0 0 {name=MREP2 w=7.5u l=0.13u ng=3}
-C {lab_pin.sym} 1860 3450 0 1 {name=l568 lab=VG}
-C {lab_pin.sym} 1820 3480 0 0 {name=l569 lab=VCAS}
-C {lab_pin.sym} 1860 3510 0 1 {name=l570 lab=REPMID}
-C {lab_pin.sym} 1860 3480 0 1 {name=l571 lab=VSS}
-T {M2 / 40, same L and finger width} 1880 3520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 3680 0 0 {name=CVG w=40u l=40u}
-C {lab_pin.sym} 40 3650 0 0 {name=l574 lab=VG}
-C {lab_pin.sym} 40 3710 0 0 {name=l575 lab=VSS}
-T {2.4 pF, shunts the RF that leaks back through the gate resistor} 80 3720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3080 0 0 {name=MCASB_12 w=8u l=1u ng=2}
+C {lab_pin.sym} 420 3110 0 1 {name=l475 lab=VG}
+C {lab_pin.sym} 380 3080 0 0 {name=l476 lab=VPCB}
+C {lab_pin.sym} 420 3050 0 1 {name=l477 lab=MIDB}
+C {lab_pin.sym} 420 3080 0 1 {name=l478 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 3080 0 0 {name=MCASB_13 w=8u l=1u ng=2}
+C {lab_pin.sym} 780 3110 0 1 {name=l480 lab=VG}
+C {lab_pin.sym} 740 3080 0 0 {name=l481 lab=VPCB}
+C {lab_pin.sym} 780 3050 0 1 {name=l482 lab=MIDB}
+C {lab_pin.sym} 780 3080 0 1 {name=l483 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3080 0 0 {name=MCASB_14 w=8u l=1u ng=2}
+C {lab_pin.sym} 1140 3110 0 1 {name=l485 lab=VG}
+C {lab_pin.sym} 1100 3080 0 0 {name=l486 lab=VPCB}
+C {lab_pin.sym} 1140 3050 0 1 {name=l487 lab=MIDB}
+C {lab_pin.sym} 1140 3080 0 1 {name=l488 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 3080 0 0 {name=MCASB_15 w=8u l=1u ng=2}
+C {lab_pin.sym} 1500 3110 0 1 {name=l490 lab=VG}
+C {lab_pin.sym} 1460 3080 0 0 {name=l491 lab=VPCB}
+C {lab_pin.sym} 1500 3050 0 1 {name=l492 lab=MIDB}
+C {lab_pin.sym} 1500 3080 0 1 {name=l493 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 3080 0 0 {name=MCASB_16 w=8u l=1u ng=2}
+C {lab_pin.sym} 1860 3110 0 1 {name=l495 lab=VG}
+C {lab_pin.sym} 1820 3080 0 0 {name=l496 lab=VPCB}
+C {lab_pin.sym} 1860 3050 0 1 {name=l497 lab=MIDB}
+C {lab_pin.sym} 1860 3080 0 1 {name=l498 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 3280 0 0 {name=MCASB_17 w=8u l=1u ng=2}
+C {lab_pin.sym} 60 3310 0 1 {name=l500 lab=VG}
+C {lab_pin.sym} 20 3280 0 0 {name=l501 lab=VPCB}
+C {lab_pin.sym} 60 3250 0 1 {name=l502 lab=MIDB}
+C {lab_pin.sym} 60 3280 0 1 {name=l503 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3280 0 0 {name=MCASB_18 w=8u l=1u ng=2}
+C {lab_pin.sym} 420 3310 0 1 {name=l505 lab=VG}
+C {lab_pin.sym} 380 3280 0 0 {name=l506 lab=VPCB}
+C {lab_pin.sym} 420 3250 0 1 {name=l507 lab=MIDB}
+C {lab_pin.sym} 420 3280 0 1 {name=l508 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 3280 0 0 {name=MCASB_19 w=8u l=1u ng=2}
+C {lab_pin.sym} 780 3310 0 1 {name=l510 lab=VG}
+C {lab_pin.sym} 740 3280 0 0 {name=l511 lab=VPCB}
+C {lab_pin.sym} 780 3250 0 1 {name=l512 lab=MIDB}
+C {lab_pin.sym} 780 3280 0 1 {name=l513 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3280 0 0 {name=MCASB_20 w=8u l=1u ng=2}
+C {lab_pin.sym} 1140 3310 0 1 {name=l515 lab=VG}
+C {lab_pin.sym} 1100 3280 0 0 {name=l516 lab=VPCB}
+C {lab_pin.sym} 1140 3250 0 1 {name=l517 lab=MIDB}
+C {lab_pin.sym} 1140 3280 0 1 {name=l518 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 3280 0 0 {name=MINVP w=1u l=0.13u ng=1}
+C {lab_pin.sym} 1500 3310 0 1 {name=l520 lab=BANDN}
+C {lab_pin.sym} 1460 3280 0 0 {name=l521 lab=BAND}
+C {lab_pin.sym} 1500 3250 0 1 {name=l522 lab=VDD}
+C {lab_pin.sym} 1500 3280 0 1 {name=l523 lab=VDD}
+T {static inverter, near minimum size} 1520 3320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 3280 0 0 {name=MINVN w=0.5u l=0.13u ng=1}
+C {lab_pin.sym} 1860 3250 0 1 {name=l526 lab=BANDN}
+C {lab_pin.sym} 1820 3280 0 0 {name=l527 lab=BAND}
+C {lab_pin.sym} 1860 3310 0 1 {name=l528 lab=VSS}
+C {lab_pin.sym} 1860 3280 0 1 {name=l529 lab=VSS}
+T {static inverter, near minimum size} 1880 3320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 3480 0 0 {name=MPASSN w=1u l=0.5u ng=1}
+C {lab_pin.sym} 60 3450 0 1 {name=l532 lab=VPC}
+C {lab_pin.sym} 20 3480 0 0 {name=l533 lab=BANDN}
+C {lab_pin.sym} 60 3510 0 1 {name=l534 lab=VPCB}
+C {lab_pin.sym} 60 3480 0 1 {name=l535 lab=VSS}
+T {long to cut leakage into VPC in L1} 80 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3480 0 0 {name=MPASSP w=1u l=0.5u ng=1}
+C {lab_pin.sym} 420 3510 0 1 {name=l538 lab=VPC}
+C {lab_pin.sym} 380 3480 0 0 {name=l539 lab=BAND}
+C {lab_pin.sym} 420 3450 0 1 {name=l540 lab=VPCB}
+C {lab_pin.sym} 420 3480 0 1 {name=l541 lab=VDD}
+T {passes VPC where MPASSN is weak at 1.08 V} 440 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 3480 0 0 {name=MOFF w=1u l=0.5u ng=1}
+C {lab_pin.sym} 780 3510 0 1 {name=l544 lab=VPCB}
+C {lab_pin.sym} 740 3480 0 0 {name=l545 lab=BANDN}
+C {lab_pin.sym} 780 3450 0 1 {name=l546 lab=VDD}
+C {lab_pin.sym} 780 3480 0 1 {name=l547 lab=VDD}
+T {only charges a gate node} 800 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3480 0 0 {name=MSRCN_1 w=4u l=1u ng=1}
+C {lab_pin.sym} 1140 3510 0 1 {name=l550 lab=NBIAS}
+C {lab_pin.sym} 1100 3480 0 0 {name=l551 lab=IREF}
+C {lab_pin.sym} 1140 3450 0 1 {name=l552 lab=VDD}
+C {lab_pin.sym} 1140 3480 0 1 {name=l553 lab=VDD}
+T {5 uA, not cascoded so VPC cannot latch off} 1160 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 3480 0 0 {name=MSRCN_2 w=4u l=1u ng=1}
+C {lab_pin.sym} 1500 3510 0 1 {name=l556 lab=NBIAS}
+C {lab_pin.sym} 1460 3480 0 0 {name=l557 lab=IREF}
+C {lab_pin.sym} 1500 3450 0 1 {name=l558 lab=VDD}
+C {lab_pin.sym} 1500 3480 0 1 {name=l559 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 3480 0 0 {name=MDION w=4u l=1u ng=1}
+C {lab_pin.sym} 1860 3450 0 1 {name=l561 lab=NBIAS}
+C {lab_pin.sym} 1820 3480 0 0 {name=l562 lab=NBIAS}
+C {lab_pin.sym} 1860 3510 0 1 {name=l563 lab=VSS}
+C {lab_pin.sym} 1860 3480 0 1 {name=l564 lab=VSS}
+T {wide for a low Vdsat in MSINK} 1880 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 3680 0 0 {name=MSINK w=4u l=1u ng=1}
+C {lab_pin.sym} 60 3650 0 1 {name=l567 lab=VPC}
+C {lab_pin.sym} 20 3680 0 0 {name=l568 lab=NBIAS}
+C {lab_pin.sym} 60 3710 0 1 {name=l569 lab=VSS}
+C {lab_pin.sym} 60 3680 0 1 {name=l570 lab=VSS}
+T {5 uA, saturated down to VPC = 0.34 V} 80 3720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3680 0 0 {name=MDIOP w=2u l=2u ng=1}
+C {lab_pin.sym} 420 3710 0 1 {name=l573 lab=VPC}
+C {lab_pin.sym} 380 3680 0 0 {name=l574 lab=VPC}
+C {lab_pin.sym} 420 3650 0 1 {name=l575 lab=VDD}
+C {lab_pin.sym} 420 3680 0 1 {name=l576 lab=VDD}
+T {about 0.2 V across the sources, split margin with the cascodes} 440 3720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 3680 0 0 {name=MSRCV_1 w=4u l=1u ng=1}
+C {lab_pin.sym} 780 3710 0 1 {name=l579 lab=VCAS}
+C {lab_pin.sym} 740 3680 0 0 {name=l580 lab=IREF}
+C {lab_pin.sym} 780 3650 0 1 {name=l581 lab=VDD}
+C {lab_pin.sym} 780 3680 0 1 {name=l582 lab=VDD}
+T {10 uA, runs at the triode edge at ss cold} 800 3720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3680 0 0 {name=MSRCV_2 w=4u l=1u ng=1}
+C {lab_pin.sym} 1140 3710 0 1 {name=l585 lab=VCAS}
+C {lab_pin.sym} 1100 3680 0 0 {name=l586 lab=IREF}
+C {lab_pin.sym} 1140 3650 0 1 {name=l587 lab=VDD}
+C {lab_pin.sym} 1140 3680 0 1 {name=l588 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 3680 0 0 {name=MSRCV_3 w=4u l=1u ng=1}
+C {lab_pin.sym} 1500 3710 0 1 {name=l590 lab=VCAS}
+C {lab_pin.sym} 1460 3680 0 0 {name=l591 lab=IREF}
+C {lab_pin.sym} 1500 3650 0 1 {name=l592 lab=VDD}
+C {lab_pin.sym} 1500 3680 0 1 {name=l593 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 3680 0 0 {name=MSRCV_4 w=4u l=1u ng=1}
+C {lab_pin.sym} 1860 3710 0 1 {name=l595 lab=VCAS}
+C {lab_pin.sym} 1820 3680 0 0 {name=l596 lab=IREF}
+C {lab_pin.sym} 1860 3650 0 1 {name=l597 lab=VDD}
+C {lab_pin.sym} 1860 3680 0 1 {name=l598 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 3880 0 0 {name=MDIOV1 w=3.5u l=2u ng=1}
+C {lab_pin.sym} 60 3850 0 1 {name=l600 lab=VCAS}
+C {lab_pin.sym} 20 3880 0 0 {name=l601 lab=VCAS}
+C {lab_pin.sym} 60 3910 0 1 {name=l602 lab=VCASMID}
+C {lab_pin.sym} 60 3880 0 1 {name=l603 lab=VSS}
+T {two long diodes near threshold follow Vgs(M2) over temperature} 80 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3880 0 0 {name=MDIOV2 w=3.5u l=2u ng=1}
+C {lab_pin.sym} 420 3850 0 1 {name=l606 lab=VCASMID}
+C {lab_pin.sym} 380 3880 0 0 {name=l607 lab=VCASMID}
+C {lab_pin.sym} 420 3910 0 1 {name=l608 lab=VSS}
+C {lab_pin.sym} 420 3880 0 1 {name=l609 lab=VSS}
+T {sets M1 VDS about 0.12 V above Vdsat at ss cold} 440 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 3880 0 0 {name=MREP1 w=7.5u l=0.13u ng=3}
+C {lab_pin.sym} 780 3850 0 1 {name=l612 lab=REPMID}
+C {lab_pin.sym} 740 3880 0 0 {name=l613 lab=VG}
+C {lab_pin.sym} 780 3910 0 1 {name=l614 lab=VSS}
+C {lab_pin.sym} 780 3880 0 1 {name=l615 lab=VSS}
+T {M1 / 40, same L and finger width} 800 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 3880 0 0 {name=MREP2 w=7.5u l=0.13u ng=3}
+C {lab_pin.sym} 1140 3850 0 1 {name=l618 lab=VG}
+C {lab_pin.sym} 1100 3880 0 0 {name=l619 lab=VCAS}
+C {lab_pin.sym} 1140 3910 0 1 {name=l620 lab=REPMID}
+C {lab_pin.sym} 1140 3880 0 1 {name=l621 lab=VSS}
+T {M2 / 40, same L and finger width} 1160 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1480 3880 0 0 {name=CVG w=40u l=40u}
+C {lab_pin.sym} 1480 3850 0 0 {name=l624 lab=VG}
+C {lab_pin.sym} 1480 3910 0 0 {name=l625 lab=VSS}
+T {2.4 pF, shunts the RF that leaks back through the gate resistor} 1520 3920 0 0 0.2 0.2 {}

@@ -77,9 +77,9 @@ C {lab_pin.sym} 20 480 0 0 {name=l75 lab=VN}
 C {lab_pin.sym} 60 510 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 60 480 0 1 {name=l77 lab=VSS}
 T {one tenth of MN1, holds SU low once the loop runs} 80 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=MS3 w=0.15u l=20u ng=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=MS3 w=0.15u l=80u ng=1}
 C {lab_pin.sym} 420 510 0 1 {name=l80 lab=SU}
 C {lab_pin.sym} 380 480 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 420 450 0 1 {name=l82 lab=VDD}
 C {lab_pin.sym} 420 480 0 1 {name=l83 lab=VDD}
-T {weak pull-up, under 1 uA} 440 520 0 0 0.2 0.2 {}
+T {weak pull-up, about 0.1 uA} 440 520 0 0 0.2 0.2 {}

@@ -223,11 +223,11 @@ C {sg13g2_pr/cap_cmim.sym} 1840 1280 0 0 {name=CCAS w=50u l=50u}
 C {lab_pin.sym} 1840 1250 0 0 {name=l222 lab=VCAS}
 C {lab_pin.sym} 1840 1310 0 0 {name=l223 lab=VSS}
 T {VCAS held at RF ground} 1880 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 1480 0 0 {name=CEXT w=6u l=6u}
+C {sg13g2_pr/cap_cmim.sym} 40 1480 0 0 {name=CEXT w=5u l=5u}
 C {lab_pin.sym} 40 1450 0 0 {name=l226 lab=RFIN}
 C {lab_pin.sym} 40 1510 0 0 {name=l227 lab=SRC}
 T {fixed Cext, completes the L1 match with M1 at 2.2 mA} 80 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1480 0 0 {name=CSW w=16u l=16u}
+C {sg13g2_pr/cap_cmim.sym} 400 1480 0 0 {name=CSW w=17u l=17u}
 C {lab_pin.sym} 400 1450 0 0 {name=l230 lab=RFIN}
 C {lab_pin.sym} 400 1510 0 0 {name=l231 lab=XSW}
 T {switched Cext, added in L2} 440 1520 0 0 0.2 0.2 {}

@@ -9,11 +9,11 @@ C {iopin.sym} 0 -60 0 0 {name=p1 lab=OUT}
 C {ipin.sym} 140 -60 0 0 {name=p2 lab=BAND}
 C {iopin.sym} 280 -60 0 0 {name=p3 lab=VDD}
 C {iopin.sym} 420 -60 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 40 80 0 0 {name=CFIX w=38u l=38u}
+C {sg13g2_pr/cap_cmim.sym} 40 80 0 0 {name=CFIX w=37.3u l=37.3u}
 C {lab_pin.sym} 40 50 0 0 {name=l12 lab=OUT}
 C {lab_pin.sym} 40 110 0 0 {name=l13 lab=VSS}
 T {fixed tank capacitance, tunes Lt to L1 with the loads} 80 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 80 0 0 {name=CSW w=36u l=36u}
+C {sg13g2_pr/cap_cmim.sym} 400 80 0 0 {name=CSW w=35.7u l=35.7u}
 C {lab_pin.sym} 400 50 0 0 {name=l16 lab=OUT}
 C {lab_pin.sym} 400 110 0 0 {name=l17 lab=XT}
 T {switched tank capacitance, added in L2} 440 120 0 0 0.2 0.2 {}

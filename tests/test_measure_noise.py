@@ -8,19 +8,21 @@ CENTRES = {"l2": 1.2276e9, "l1": 1.57542e9}
 EDGE = 10.23e6
 
 
-def write_resistor(folder, band, kelvin, slope=0.0, low=-30e6, high=30e6):
-    """A 50 ohm resistor at a temperature that may change linearly with frequency."""
+def write_resistor(folder, band, kelvin, slope=0.0, low=-30e6, high=30e6, gain=10.0, gate_share=0.04):
+    """A 50 ohm resistor at a temperature that may change linearly with frequency, seen through a gain."""
     frequency = CENTRES[band] + np.linspace(low, high, 41) + 0.41e6
     temperature = kelvin + slope * (frequency - CENTRES[band])
+    inoise = np.sqrt(4 * BOLTZMANN * temperature * 50)
     write_table(folder / f"noise_{band}.dat",
-                {"frequency": frequency, "inoise": np.sqrt(4 * BOLTZMANN * temperature * 50)})
+                {"frequency": frequency, "inoise": inoise, "onoise": gain * inoise,
+                 "rg_noise": np.sqrt(gate_share) * gain * inoise})
 
 
 def test_resistor_at_two_temperatures(tmp_path):
     write_resistor(tmp_path, "l2", 300.15)
     write_resistor(tmp_path, "l1", 358.15)
     values = figures(run_script("noise", tmp_path))
-    assert list(values) == ["nf_l2_db", "nf_l1_db"]
+    assert list(values) == ["nf_l2_db", "rg_share_l2_pct", "nf_l1_db", "rg_share_l1_pct"]
     assert values["nf_l2_db"] == pytest.approx(3.0856, abs=1e-3)
     assert values["nf_l1_db"] == pytest.approx(3.4928, abs=1e-3)
 
@@ -46,3 +48,24 @@ def test_garbled_line_fails(tmp_path):
     write_resistor(tmp_path, "l1", 300.15)
     replace_line(tmp_path / "noise_l2.dat", 3, " 1.2e9 9.1e-10 extra")
     assert_fails(run_script("noise", tmp_path), "line 4 has 3 fields")
+
+
+def test_gate_resistance_share(tmp_path):
+    write_resistor(tmp_path, "l2", 300.15, gate_share=0.04)
+    write_resistor(tmp_path, "l1", 300.15, gate_share=0.09, gain=20.0)
+    values = figures(run_script("noise", tmp_path))
+    assert values["rg_share_l2_pct"] == pytest.approx(4.0, rel=1e-4)
+    assert values["rg_share_l1_pct"] == pytest.approx(9.0, rel=1e-4)
+
+
+def test_gate_noise_above_total_fails(tmp_path):
+    write_resistor(tmp_path, "l2", 300.15, gate_share=1.5)
+    write_resistor(tmp_path, "l1", 300.15)
+    assert_fails(run_script("noise", tmp_path), "do not make a share")
+
+
+def test_missing_gate_column_fails(tmp_path):
+    write_resistor(tmp_path, "l1", 300.15)
+    frequency = CENTRES["l2"] + np.linspace(-30e6, 30e6, 41)
+    write_table(tmp_path / "noise_l2.dat", {"frequency": frequency, "inoise": np.full(41, 9e-10)})
+    assert_fails(run_script("noise", tmp_path), "missing column")

@@ -50,11 +50,16 @@ def replace_line(path, number, text):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def noise_columns(frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    return {"frequency": frequency, "inoise": np.full_like(frequency, 1e-9),
+            "onoise": np.full_like(frequency, 1e-8), "rg_noise": np.full_like(frequency, 2e-9)}
+
+
 def noise_pair(folder):
     frequency = np.linspace(1.1e9, 1.7e9, 601)
     for band in ("l2", "l1"):
-        write_table(folder / f"noise_{band}.dat",
-                    {"frequency": frequency, "inoise": np.full_like(frequency, 1e-9)})
+        write_table(folder / f"noise_{band}.dat", noise_columns(frequency))
 
 
 # EMPTY FOLDER
@@ -70,7 +75,7 @@ def test_missing_folder_fails(tmp_path):
 # FOLDER CHOICE
 def test_folder_from_environment(tmp_path):
     noise_pair(tmp_path)
-    assert set(figures(run_script("noise", env={"SIGNOFF_DIR": str(tmp_path)}))) == {"nf_l2_db", "nf_l1_db"}
+    assert set(figures(run_script("noise", env={"SIGNOFF_DIR": str(tmp_path)}))) == {"nf_l2_db", "rg_share_l2_pct", "nf_l1_db", "rg_share_l1_pct"}
 
 
 def test_folder_defaults_to_working_directory(tmp_path):
@@ -84,12 +89,12 @@ def test_folder_defaults_to_working_directory(tmp_path):
 # BAD RECORDS
 @pytest.mark.parametrize("line, text", [
     (5, "garbage"),
-    (5, " 1.2e9 zz"),
+    (5, " 1.2e9 zz 1e-8 2e-9"),
     (5, " 1.2e9"),
-    (5, " 1.2e9 1e-9 3"),
-    (5, " 1.2e9 nan"),
-    (0, " frequency inoise_spectrum"),
-    (0, " time inoise"),
+    (5, " 1.2e9 1e-9 1e-8 2e-9 3"),
+    (5, " 1.2e9 nan 1e-8 2e-9"),
+    (0, " frequency inoise_spectrum onoise rg_noise"),
+    (0, " time inoise onoise rg_noise"),
 ])
 def test_bad_record_fails(tmp_path, line, text):
     noise_pair(tmp_path)
@@ -102,12 +107,11 @@ def test_bad_record_fails(tmp_path, line, text):
 
 def test_reversed_sweep_fails(tmp_path):
     noise_pair(tmp_path)
-    frequency = np.linspace(1.7e9, 1.1e9, 601)
-    write_table(tmp_path / "noise_l2.dat", {"frequency": frequency, "inoise": np.full_like(frequency, 1e-9)})
+    write_table(tmp_path / "noise_l2.dat", noise_columns(np.linspace(1.7e9, 1.1e9, 601)))
     assert_fails(run_script("noise", tmp_path), "not increasing")
 
 
 def test_single_row_fails(tmp_path):
     noise_pair(tmp_path)
-    write_table(tmp_path / "noise_l2.dat", {"frequency": [1.2276e9], "inoise": [1e-9]})
+    write_table(tmp_path / "noise_l2.dat", noise_columns([1.2276e9]))
     assert_fails(run_script("noise", tmp_path), "at least 2")

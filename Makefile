@@ -5,7 +5,9 @@ PYTHON := $(VENV)/bin/python
 BASE_PYTHON := $(shell readlink -f "$$(command -v python3)")
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all schematics netlists venv sim check test signoff clean
+CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs ss_hot_bcs
+
+.PHONY: all schematics netlists venv sim crossings check test signoff clean
 
 all: netlists venv
 
@@ -34,6 +36,12 @@ $(VENV)/.done: requirements.txt
 # RUNS
 sim: netlists venv
 	@for bench in $(BENCHES); do signoff sim signoff/klaro_lna.toml $$bench --corner tt || exit 1; done
+
+# Run once outside CI before the corners close, and record the result in doc/crossings.rst.
+crossings: netlists venv
+	@for corner in $(CROSSINGS); do for bench in ac noise sp startup function; do \
+		signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \
+	done; done
 
 test: venv
 	$(PYTHON) -m pytest -q tests

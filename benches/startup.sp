@@ -16,7 +16,7 @@ tran 20n 100u 0 20n
 let i_stage = i(vls)
 let i_supply = -i(vdd)
 let v_supply = v(vdd)
-let i_design = 0*time + 3.8e-3
+let i_design = 0*time + 4.6e-3
 wrdata startup_l2.dat i_stage i_supply v_supply i_design
 
 * L1
@@ -26,7 +26,7 @@ tran 20n 100u 0 20n
 let i_stage = i(vls)
 let i_supply = -i(vdd)
 let v_supply = v(vdd)
-let i_design = 0*time + 2.2e-3
+let i_design = 0*time + 2.5e-3
 wrdata startup_l1.dat i_stage i_supply v_supply i_design
 .endc
 .end

@@ -98,7 +98,7 @@ C {lab_pin.sym} 1500 510 0 1 {name=l96 lab=MIDA}
 C {lab_pin.sym} 1460 480 0 0 {name=l97 lab=IREF}
 C {lab_pin.sym} 1500 450 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 1500 480 0 1 {name=l99 lab=VDD}
-T {55 uA, about 2.3 mA in M1} 1520 520 0 0 0.2 0.2 {}
+T {55 uA, about 2.5 mA in M1} 1520 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 480 0 0 {name=MSRCA_2 w=4u l=1u ng=1}
 C {lab_pin.sym} 1860 510 0 1 {name=l102 lab=MIDA}
 C {lab_pin.sym} 1820 480 0 0 {name=l103 lab=IREF}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 60 2110 0 1 {name=l318 lab=MIDB}
 C {lab_pin.sym} 20 2080 0 0 {name=l319 lab=IREF}
 C {lab_pin.sym} 60 2050 0 1 {name=l320 lab=VDD}
 C {lab_pin.sym} 60 2080 0 1 {name=l321 lab=VDD}
-T {50 uA, adds about 2.1 mA in M1} 80 2120 0 0 0.2 0.2 {}
+T {50 uA, adds about 2.1 mA in M1 for L2} 80 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2080 0 0 {name=MSRCB_2 w=4u l=1u ng=1}
 C {lab_pin.sym} 420 2110 0 1 {name=l324 lab=MIDB}
 C {lab_pin.sym} 380 2080 0 0 {name=l325 lab=IREF}

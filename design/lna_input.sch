@@ -18,7 +18,7 @@ C {lab_pin.sym} 60 50 0 1 {name=l16 lab=CASC}
 C {lab_pin.sym} 20 80 0 0 {name=l17 lab=RFIN}
 C {lab_pin.sym} 60 110 0 1 {name=l18 lab=SRC}
 C {lab_pin.sym} 60 80 0 1 {name=l19 lab=VSS}
-T {20 copies so the 40 ohm rgo of each falls to 2 ohm in parallel; 300 um gives 55 mS at 3.8 mA in L2} 80 120 0 0 0.2 0.2 {}
+T {20 copies so the 40 ohm rgo of each falls to 2 ohm in parallel; 300 um at 4.6 mA holds the L2 real-part match} 80 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 80 0 0 {name=M1_2 w=15u l=0.13u ng=6 rfmode=1}
 C {lab_pin.sym} 420 50 0 1 {name=l22 lab=CASC}
 C {lab_pin.sym} 380 80 0 0 {name=l23 lab=RFIN}
@@ -226,7 +226,7 @@ T {VCAS held at RF ground} 1880 1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 40 1480 0 0 {name=CEXT w=5u l=5u}
 C {lab_pin.sym} 40 1450 0 0 {name=l226 lab=RFIN}
 C {lab_pin.sym} 40 1510 0 0 {name=l227 lab=SRC}
-T {fixed Cext, completes the L1 match with M1 at 2.2 mA} 80 1520 0 0 0.2 0.2 {}
+T {fixed Cext, completes the L1 match with M1 at 2.5 mA} 80 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1480 0 0 {name=CSW w=17u l=17u}
 C {lab_pin.sym} 400 1450 0 0 {name=l230 lab=RFIN}
 C {lab_pin.sym} 400 1510 0 0 {name=l231 lab=XSW}

@@ -55,7 +55,7 @@ run that covers it now, or the open item that waits for the part not built yet.
        to 0 V and the off switch shunts the L1 tank.
      - minor
      - Each switch node is pulled up in L1 by a PMOS that the local BAND inverter turns on.
-     - The crossing run at ff, 85 C, 1.08 V (open item).
+     - The crossing run at ff, 85 C, 1.08 V outside CI: both switch nodes within 22 mV of VDD in L1.
    * - 8
      - The Cgs rule left out the off Cext branch, and the tank bank the series off capacitance of its switch.
      - minor

@@ -18,15 +18,20 @@ def test_committed_schematic_is_typed_out_from_its_device_list(cell, tmp_path):
     assert (ROOT / "design" / f"{cell}.sym").read_text() == schematics.symbol(cell, ports)
 
 
-def test_netlist_has_no_multiplier_on_own_subcircuits():
-    for cell in CELLS:
-        text = (ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
-        for line in text.splitlines():
+def test_no_multiplier_on_own_subcircuits():
+    own = set(CELLS) | {"klaro_lna", "board", "tank_inductor", "mixer_gm"}
+    files = [ROOT / "design" / "klaro_lna.spice", *sorted((ROOT / "benches").glob("*.sp*"))]
+    files += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
+    for path in files:
+        for line in path.read_text().splitlines():
             words = line.split()
-            if words and words[0][0] in "xX" and words[-1] in CELLS:
-                pytest.fail(f"{cell}: {line}")
-            if words and words[0][0] in "xX" and any(word.startswith("m=") and word != "m=1" for word in words):
-                pytest.fail(f"{cell}: multiplier in {line}")
+            if not words or words[0][0] not in "xX":
+                continue
+            model = next((word for word in words[1:] if "=" not in word and word in own), None)
+            if model and any(word.lower().startswith("m=") for word in words):
+                pytest.fail(f"{path.name}: {line}")
+            if not model and any(word.lower().startswith("m=") and word != "m=1" for word in words):
+                pytest.fail(f"{path.name}: kit device with a multiplier: {line}")
 
 
 def test_unknown_pin_is_refused(tmp_path):

@@ -32,7 +32,8 @@ run that covers it now, or the open item that waits for the part not built yet.
      - serious
      - M1 is 20 repeated rfmode=1 instances, 2 Ω in parallel. The extracted run must carry the same resistance or
        list the difference.
-     - The noise bench in both bands. The gate-resistance share and the extracted run are open items.
+     - The noise bench, which prints the gate-resistance share of the output noise (7.8% in L2, 9.0% in L1 at tt).
+       The extracted run is an open item.
    * - 4
      - With the start-up cut, M1 carries under 1 µA at 30 and 100 µs, so a plain settle figure reads 0%. A PWL
        supply with no dc value solves the operating point at 0 V.

@@ -40,14 +40,17 @@ sim: netlists venv
 # Run once outside CI before the corners close, and record the result in doc/crossings.rst.
 crossings: netlists venv
 	@for corner in $(CROSSINGS); do for bench in ac noise sp startup function; do \
-		signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \
 	done; done
 
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/, whole; the .limits.toml files are included by them.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists venv
-	signoff run signoff/klaro_lna.toml
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
 

@@ -2,7 +2,7 @@ Crossings
 =========
 
 The four sign-off corners pair slow transistors with slow passives and fast with fast. We also ran the crossings that
-the ranges allow, once and outside CI, with ``make crossings`` (signoff/crossings.toml, whole amplifier in schematic
+the ranges allow, once and outside CI, with ``make crossings`` (benches/crossings.toml, whole amplifier in schematic
 transistors, no mismatch) on 2026-12-23. iip3 was not run there.
 
 .. list-table::

@@ -76,8 +76,8 @@ from PDK_ROOT (default /opt/pdk), and xschem, ngspice and signoff must be on the
 | folder | contents |
 |---|---|
 | design/ | leaf schematics and symbols, typed out by design/schematics.py from the device lists in design/src; klaro_lna.spice, the level above, written by hand |
-| benches/ | one ngspice deck per bench, the board parts, the tank inductor and the mixer load |
+| benches/ | one ngspice deck per bench, the board parts, the tank inductor, the mixer load, and the crossing configuration that `make crossings` runs outside CI |
 | measure/ | the Python measurements that the benches run after ngspice |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | tests of the measurements and schematics, the planted fault in tests/faults |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures and the crossing runs |

@@ -14,7 +14,7 @@ def measure(folder, band, centre):
     factor = 1 + power / SOURCE_NOISE
 
     # M1's gate resistance as a share of all the output noise, at the centre
-    gate, output = (np.interp(centre, table.scale, table[name] ** 2) for name in ("rg_noise", "onoise"))
+    gate, output = (table.at(centre, table[name] ** 2) for name in ("rg_noise", "onoise"))
     if output <= 0 or gate > output:
         table.fail(f"rg_noise {gate:.3g} and onoise {output:.3g} V^2/Hz do not make a share")
 

@@ -32,7 +32,7 @@ run that covers it now, or the open item that waits for the part not built yet.
      - serious
      - M1 is 20 repeated rfmode=1 instances, 2 Ω in parallel. The extracted run must carry the same resistance or
        list the difference.
-     - The noise bench, which prints the gate-resistance share of the output noise (7.8% in L2, 9.0% in L1 at tt).
+     - The noise bench, which prints the gate-resistance share of the output noise (7.8% in L2, 9.0% in L1 at tt, schematic, whole sign-off run of 2026-12-23).
        The extracted run is an open item.
    * - 4
      - With the start-up cut, M1 carries under 1 µA at 30 and 100 µs, so a plain settle figure reads 0%. A PWL
@@ -56,7 +56,8 @@ run that covers it now, or the open item that waits for the part not built yet.
        to 0 V and the off switch shunts the L1 tank.
      - minor
      - Each switch node is pulled up in L1 by a PMOS that the local BAND inverter turns on.
-     - The crossing run at ff, 85 C, 1.08 V outside CI: both switch nodes within 22 mV of VDD in L1.
+     - The crossing run at ff, 85 C, 1.08 V outside CI (schematic, operating point of the ac deck): both switch nodes
+       within 22 mV of VDD in L1.
    * - 8
      - The Cgs rule left out the off Cext branch, and the tank bank the series off capacitance of its switch.
      - minor

@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was built, with its cause and the fix.
+Each entry is a failure met while the design was built, with its cause and the fix. The amplifier figures come from
+``signoff sim signoff/klaro_lna.toml ac --corner tt`` on the schematics of that moment. The bias_ref and bias_mirror
+figures come from single-block ngspice runs of that cell at the four corners, whose decks were not kept in the project.
 
 L1 input match with a 16 nH Lg
 ------------------------------

@@ -7,9 +7,13 @@
 CM IN NG {cm}
 LG NG NGR {lg}
 RLG NGR RFIN {6.283185307*f0*lg/q}
+XLS SRC LSGND bond_wire f0={f0} ls={ls} q={q}
+.ends board
+
+.subckt bond_wire SRC LSGND f0=1.2276e9 ls=0.9n q=30
 LS SRC NSR {ls}
 RLS NSR LSGND {6.283185307*f0*ls/q}
-.ends board
+.ends bond_wire
 
 * TANK INDUCTOR
 .subckt tank_inductor VDD OUT f0=1.2276e9 lt=3.8n q=8

@@ -1,6 +1,7 @@
 * klaro-lna noise: noise referred to the source EMF in both bands
 * The source resistor is noiseless, so the figure is F = 1 + vn^2/(4 k 290 K 50 ohm) at any temperature.
-* The summary points of each sweep give every device's own noise, from which M1's gate-resistance share is taken.
+* The summary points of each sweep give every device's own noise. They are written whole, because the extracted
+* core renames M1's fingers, and the measurement takes M1's gate-resistance share from every rgate source in them.
 .include design/klaro_lna.spice
 .include benches/board.spice
 .include benches/fixture.spice
@@ -11,6 +12,7 @@ V1 emf 0 dc 0 ac 1
 RS emf in 50 noisy=0
 
 .control
+set filetype=ascii
 set wr_singlescale
 set wr_vecnames
 
@@ -19,12 +21,8 @@ noise v(out) v1 lin 21 1.21737e9 1.23783e9 1
 setplot noise1
 let inoise = inoise_spectrum
 let onoise = onoise_spectrum
-let rg_noise = 0*frequency
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  let rg_noise = rg_noise + onoise_n.xdut.xinput.xm1_{$unit}.nsg13_lv_nmos_rgate^2
-end
-let rg_noise = sqrt(rg_noise)
-wrdata noise_l2.dat inoise onoise rg_noise
+wrdata noise_l2.dat inoise onoise
+write noise_l2.raw
 destroy all
 
 * L1
@@ -35,11 +33,7 @@ noise v(out) v1 lin 21 1.56519e9 1.58565e9 1
 setplot noise1
 let inoise = inoise_spectrum
 let onoise = onoise_spectrum
-let rg_noise = 0*frequency
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  let rg_noise = rg_noise + onoise_n.xdut.xinput.xm1_{$unit}.nsg13_lv_nmos_rgate^2
-end
-let rg_noise = sqrt(rg_noise)
-wrdata noise_l1.dat inoise onoise rg_noise
+wrdata noise_l1.dat inoise onoise
+write noise_l1.raw
 .endc
 .end

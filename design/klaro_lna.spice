@@ -1,22 +1,18 @@
-* klaro-lna core: input stage, tank bank and bias, joined by hand
+* klaro-lna: drawn core and bias reference, joined by hand
 
 * Ports: RFIN (gate side, after the off-chip Lg), SRC (M1 source, to the bond wire Ls),
 * OUT (cascode drain and tank node), BAND (0 selects L2, 1 selects L1), VDD, VSS.
 .subckt klaro_lna RFIN SRC OUT BAND VDD VSS
-+ wire_input=40f wire_tank=60f wire_mirror=15f
++ pad_rfin=40f pad_src=40f pad_out=60f wire_iref=15f
 
 * BLOCKS
-Xinput RFIN VG VCAS BAND SRC OUT VDD VSS lna_input
-Xtank BAND OUT VDD VSS lna_tank
-Xmirror BAND IREF VG VCAS VDD VSS bias_mirror
+Xcore RFIN SRC OUT IREF BAND VDD VSS lna_core
 Xref IREF VDD VSS bias_ref
 
 * ESTIMATED WIRE LOADS
-* One parameter per block, set to zero once the block is drawn and its extraction is simulated.
-Cw_rfin RFIN VSS {wire_input}
-Cw_src SRC VSS {wire_input}
-Cw_out OUT VSS {wire_tank}
-Cw_vg VG VSS {wire_mirror}
-Cw_vcas VCAS VSS {wire_mirror}
-Cw_iref IREF VSS {wire_mirror}
+* Routes outside the drawn core: RFIN, SRC and OUT to their pads, and IREF from bias_ref.
+Cw_rfin RFIN VSS {pad_rfin}
+Cw_src SRC VSS {pad_src}
+Cw_out OUT VSS {pad_out}
+Cw_iref IREF VSS {wire_iref}
 .ends klaro_lna

@@ -9,14 +9,14 @@ C {iopin.sym} 0 -60 0 0 {name=p1 lab=OUT}
 C {ipin.sym} 140 -60 0 0 {name=p2 lab=BAND}
 C {iopin.sym} 280 -60 0 0 {name=p3 lab=VDD}
 C {iopin.sym} 420 -60 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 40 80 0 0 {name=CFIX w=37.3u l=37.3u}
+C {sg13g2_pr/cap_cmim.sym} 40 80 0 0 {name=CFIX w=35.35u l=35.35u}
 C {lab_pin.sym} 40 50 0 0 {name=l12 lab=OUT}
 C {lab_pin.sym} 40 110 0 0 {name=l13 lab=VSS}
-T {fixed tank capacitance, tunes Lt to L1 with the loads} 80 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 80 0 0 {name=CSW w=35.7u l=35.7u}
+T {fixed tank capacitance, tunes Lt to L1 with the extracted loads} 80 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 80 0 0 {name=CSW w=36.85u l=36.85u}
 C {lab_pin.sym} 400 50 0 0 {name=l16 lab=OUT}
 C {lab_pin.sym} 400 110 0 0 {name=l17 lab=XT}
-T {switched tank capacitance, added in L2} 440 120 0 0 0.2 0.2 {}
+T {switched tank capacitance, added in L2, sized against the extracted XT to VSS capacitance} 440 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 80 0 0 {name=MSW w=600u l=0.13u ng=120}
 C {lab_pin.sym} 780 50 0 1 {name=l20 lab=XT}
 C {lab_pin.sym} 740 80 0 0 {name=l21 lab=BANDB}

@@ -122,13 +122,16 @@ def folder():
     return path
 
 
-def main(measure):
+def main(measure, combine=None):
+    """Print the figures of each band, and those that combine() takes from all of them."""
     script = Path(sys.argv[0]).name
     try:
         path = folder()
         figures = []
         for band, centre in BANDS:
             figures += measure(path, band, centre)
+        if combine:
+            figures += combine(dict(figures))
         for name, value in figures:
             if not np.isfinite(value):
                 raise MeasureError(f"{name} is not finite")

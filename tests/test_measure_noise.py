@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from test_measure_table import assert_fails, figures, replace_line, run_script, write_table
+from test_measure_table import assert_fails, figures, replace_line, run_script, write_raw, write_table
 
 BOLTZMANN = 1.380649e-23
 CENTRES = {"l2": 1.2276e9, "l1": 1.57542e9}
@@ -13,9 +13,17 @@ def write_resistor(folder, band, kelvin, slope=0.0, low=-30e6, high=30e6, gain=1
     frequency = CENTRES[band] + np.linspace(low, high, 41) + 0.41e6
     temperature = kelvin + slope * (frequency - CENTRES[band])
     inoise = np.sqrt(4 * BOLTZMANN * temperature * 50)
-    write_table(folder / f"noise_{band}.dat",
-                {"frequency": frequency, "inoise": inoise, "onoise": gain * inoise,
-                 "rg_noise": np.sqrt(gate_share) * gain * inoise})
+    write_table(folder / f"noise_{band}.dat", {"frequency": frequency, "inoise": inoise, "onoise": gain * inoise})
+
+    # The gate share split over three fingers, as an extracted M1 gives it, beside a drain source.
+    gate = np.sqrt(gate_share) * gain * inoise
+    write_raw(folder / f"noise_{band}.raw", {
+        "frequency": frequency, "onoise_spectrum": gain * inoise,
+        "onoise_n.xdut.xcore.x1.nsg13_lv_nmos_rgate": gate * np.sqrt(0.5),
+        "onoise_n.xdut.xcore.x2.nsg13_lv_nmos_rgate": gate * np.sqrt(0.3),
+        "onoise_n.xdut.xcore.x3.nsg13_lv_nmos_rgate": gate * np.sqrt(0.2),
+        "onoise_n.xdut.xcore.x1.nsg13_lv_nmos_idid": gain * inoise * 0.5,
+        "onoise_n.xmix.xmgm.nsg13_lv_nmos_rgate": gain * inoise * 0.5})
 
 
 def test_resistor_at_two_temperatures(tmp_path):
@@ -46,8 +54,8 @@ def test_band_not_covered_fails(tmp_path):
 def test_garbled_line_fails(tmp_path):
     write_resistor(tmp_path, "l2", 300.15)
     write_resistor(tmp_path, "l1", 300.15)
-    replace_line(tmp_path / "noise_l2.dat", 3, " 1.2e9 9.1e-10 extra")
-    assert_fails(run_script("noise", tmp_path), "line 4 has 3 fields")
+    replace_line(tmp_path / "noise_l2.dat", 3, " 1.2e9 9.1e-10 1e-8 extra")
+    assert_fails(run_script("noise", tmp_path), "line 4 has 4 fields")
 
 
 def test_gate_resistance_share(tmp_path):
@@ -64,8 +72,46 @@ def test_gate_noise_above_total_fails(tmp_path):
     assert_fails(run_script("noise", tmp_path), "do not make a share")
 
 
-def test_missing_gate_column_fails(tmp_path):
+def test_missing_output_column_fails(tmp_path):
     write_resistor(tmp_path, "l1", 300.15)
+    write_resistor(tmp_path, "l2", 300.15)
     frequency = CENTRES["l2"] + np.linspace(-30e6, 30e6, 41)
     write_table(tmp_path / "noise_l2.dat", {"frequency": frequency, "inoise": np.full(41, 9e-10)})
     assert_fails(run_script("noise", tmp_path), "missing column")
+
+
+# DEVICE NOISE RECORD
+def test_missing_device_record_fails(tmp_path):
+    write_resistor(tmp_path, "l2", 300.15)
+    write_resistor(tmp_path, "l1", 300.15)
+    (tmp_path / "noise_l1.raw").unlink()
+    assert_fails(run_script("noise", tmp_path), "noise_l1.raw: file not found")
+
+
+def test_device_record_without_gate_resistance_fails(tmp_path):
+    write_resistor(tmp_path, "l2", 300.15)
+    write_resistor(tmp_path, "l1", 300.15)
+    frequency = CENTRES["l2"] + np.linspace(-30e6, 30e6, 41)
+    write_raw(tmp_path / "noise_l2.raw", {"frequency": frequency, "onoise_n.xdut.x1.nsg13_lv_nmos_idid": np.full(41, 1e-9)})
+    assert_fails(run_script("noise", tmp_path), "noise_l2.raw holds no gate-resistance noise")
+
+
+def test_device_record_off_the_centre_fails(tmp_path):
+    write_resistor(tmp_path, "l2", 300.15)
+    write_resistor(tmp_path, "l1", 300.15, low=15e6)
+    assert_fails(run_script("noise", tmp_path), "noise_l1")
+
+
+@pytest.mark.parametrize("line, text, message", [
+    (3, "Flags: complex", "flags 'complex'"),
+    (4, "No. Variables: 9", "7 variables listed, 9 declared"),
+    (9, "\t2\tonoise_n.xdut.xcore.x1.nsg13_lv_nmos_rgate", "out of order"),
+    (16, "\tzz", "not numeric"),
+    (16, "\tnan", "NaN"),
+    (16, "\t1e-9 1e-9", "values, expected"),
+])
+def test_garbled_device_record_fails(tmp_path, line, text, message):
+    write_resistor(tmp_path, "l2", 300.15)
+    write_resistor(tmp_path, "l1", 300.15)
+    replace_line(tmp_path / "noise_l2.raw", line, text)
+    assert_fails(run_script("noise", tmp_path), message)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPTS = ("ac", "noise", "sparams", "startup", "tone", "iip3")
+SCRIPTS = ("ac", "noise", "sparams", "startup", "tone", "iip3", "loop", "input", "tank", "mirror", "isolation")
 
 
 # HELPERS
@@ -50,16 +50,39 @@ def replace_line(path, number, text):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def write_raw(path, vectors):
+    """Write a real ASCII rawfile the way ngspice's write does, the scale first."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: * test", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def noise_columns(frequency):
     frequency = np.asarray(frequency, dtype=float)
-    return {"frequency": frequency, "inoise": np.full_like(frequency, 1e-9),
-            "onoise": np.full_like(frequency, 1e-8), "rg_noise": np.full_like(frequency, 2e-9)}
+    return {"frequency": frequency, "inoise": np.full_like(frequency, 1e-9), "onoise": np.full_like(frequency, 1e-8)}
+
+
+def noise_parts(frequency, gates):
+    """Device noise as the noise deck writes it: two gate resistances of total gates V/rtHz and a drain source."""
+    frequency = np.asarray(frequency, dtype=float)
+    return {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-8),
+            "onoise_n.xdut.x1.nsg13_lv_nmos_rgate": np.full_like(frequency, gates * 0.6),
+            "onoise_n.xdut.x2.nsg13_lv_nmos_rgate": np.full_like(frequency, gates * 0.8),
+            "onoise_n.xdut.x1.nsg13_lv_nmos_idid": np.full_like(frequency, 5e-9)}
 
 
 def noise_pair(folder):
     frequency = np.linspace(1.1e9, 1.7e9, 601)
     for band in ("l2", "l1"):
         write_table(folder / f"noise_{band}.dat", noise_columns(frequency))
+        write_raw(folder / f"noise_{band}.raw", noise_parts(frequency, 2e-9))
 
 
 # EMPTY FOLDER
@@ -89,12 +112,12 @@ def test_folder_defaults_to_working_directory(tmp_path):
 # BAD RECORDS
 @pytest.mark.parametrize("line, text", [
     (5, "garbage"),
-    (5, " 1.2e9 zz 1e-8 2e-9"),
+    (5, " 1.2e9 zz 1e-8"),
     (5, " 1.2e9"),
-    (5, " 1.2e9 1e-9 1e-8 2e-9 3"),
-    (5, " 1.2e9 nan 1e-8 2e-9"),
-    (0, " frequency inoise_spectrum onoise rg_noise"),
-    (0, " time inoise onoise rg_noise"),
+    (5, " 1.2e9 1e-9 1e-8 3"),
+    (5, " 1.2e9 nan 1e-8"),
+    (0, " frequency inoise_spectrum onoise"),
+    (0, " time inoise onoise"),
 ])
 def test_bad_record_fails(tmp_path, line, text):
     noise_pair(tmp_path)

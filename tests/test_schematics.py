@@ -19,8 +19,8 @@ def test_committed_schematic_is_typed_out_from_its_device_list(cell, tmp_path):
 
 
 def test_no_multiplier_on_own_subcircuits():
-    own = set(CELLS) | {"klaro_lna", "board", "tank_inductor", "mixer_gm"}
-    files = [ROOT / "design" / "klaro_lna.spice", *sorted((ROOT / "benches").glob("*.sp*"))]
+    own = set(CELLS) | {"lna_core", "klaro_lna", "board", "tank_inductor", "mixer_gm"}
+    files = [ROOT / "design" / "lna_core.spice", ROOT / "design" / "klaro_lna.spice", *sorted((ROOT / "benches").glob("*.sp*"))]
     files += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
     for path in files:
         for line in path.read_text().splitlines():

@@ -1,0 +1,28 @@
+* lna_tank alone: bank admittance at OUT in each band state, OUT held at the supply as the tank inductor holds it
+.param band=0 f0=1.2276e9
+VDD vdd 0 {vdd}
+EBAND bandsrc 0 vdd 0 {band}
+RBAND bandsrc band 1k
+VOUT out 0 dc {vdd} ac 1
+XDUT band out vdd 0 lna_tank
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* L2
+ac lin 21 1.21737e9 1.23783e9
+let y_re = real(-i(vout))
+let y_im = imag(-i(vout))
+wrdata tank_l2.dat y_re y_im
+
+* L1
+alterparam band=1
+alterparam f0=1.57542e9
+reset
+ac lin 21 1.56519e9 1.58565e9
+let y_re = real(-i(vout))
+let y_im = imag(-i(vout))
+wrdata tank_l1.dat y_re y_im
+.endc
+.end

@@ -1,0 +1,257 @@
+import os
+import sys
+from collections import defaultdict
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing
+
+WIDTH = 42.0
+HEIGHT = 72.3
+CENTRE = WIDTH / 2
+PAD = 3.0
+ROW_PITCH = 5.0
+TRACK_WIDTH = 0.28
+
+# Metal3 spines
+VDD_SPINES = (2.0, WIDTH - 2.0)
+SPINE = {"VG": 6.0, "IREF": 9.0, "REFMID": 11.0, "MIDA": 13.0, "VCAS": 17.5, "NBIAS": 20.0,
+         "VPCB": 24.5, "VPC": 27.0, "MIDB": 30.0}
+
+# The 56 sources sit in 4 rows of 14 inside a ring of dummies. The top two rows repeat the
+# bottom two turned through 180 degrees, so each group is point symmetric about the array
+# centre: A and B alternate on the outer rows, and R with N and V beside it holds the middle.
+SOURCE_OUTER = "ABABABABABABAB"
+SOURCE_INNER = "ABAVRRNRRVABAB"
+SOURCE_PATTERN = ["D" * 16] + ["D" + row + "D" for row in
+                               (SOURCE_OUTER, SOURCE_INNER, SOURCE_INNER[::-1], SOURCE_OUTER[::-1])] + ["D" * 16]
+SOURCE_DRAIN = {"R": "REFMID", "A": "MIDA", "B": "MIDB", "N": "NBIAS", "V": "VCAS"}
+SOURCE_TRACK = {"VDD": 0.40, "MIDA": 1.10, "MIDB": 1.75, "REFMID": 2.40, "NBIAS": 3.05, "VCAS": 3.70}
+SOURCE_PITCH = 2.1
+SOURCE_Y = 40.1
+
+# The 50 cascodes sit in 5 rows of 10. Rows of B alternate with rows of A and the eight
+# reference cascodes fill the middle row, so the three centroids meet at the array centre
+# and each row has one gate net.
+CASCODE_PATTERN = ["AAAAAAAAAA", "BBBBBBBBBB", "ARRRRRRRRA", "BBBBBBBBBB", "AAAAAAAAAA"]
+CASCODE_NETS = {"A": ("MIDA", "VG", "VPC"), "B": ("MIDB", "VG", "VPCB"), "R": ("REFMID", "IREF", "VPC")}
+CASCODE_TRACK = {"VG": 0.40, "IREF": 1.10, "MIDA": 1.80, "MIDB": 2.50, "REFMID": 3.20}
+CASCODE_PITCH = 3.4
+CASCODE_Y = 14.7
+
+# Device row under the channel
+CHANNEL = ["VG", "REPMID", "VCASMID", "VCAS", "BAND", "NBIAS", "VPC", "VPCB", "BANDN"]
+CHANNEL_Y = 7.5
+DEVICE_TOP = 6.5
+SUPPLY_RAIL = 1.5
+VDD_RAIL = 13.4
+NMOS_ROW = {
+    "MREP1": (7.5, 0.13, 3, "VG", ["VSS", "REPMID", "VSS", "REPMID"]),
+    "MREP2": (7.5, 0.13, 3, "VCAS", ["REPMID", "VG", "REPMID", "VG"]),
+    "MDIOV1": (3.5, 2.0, 1, "VCAS", ["VCASMID", "VCAS"]),
+    "MDIOV2": (3.5, 2.0, 1, "VCASMID", ["VSS", "VCASMID"]),
+    "MDION": (4.0, 1.0, 1, "NBIAS", ["VSS", "NBIAS"]),
+    "MSINK": (4.0, 1.0, 1, "NBIAS", ["VSS", "VPC"]),
+    "MPASSN": (1.0, 0.5, 1, "BANDN", ["VPCB", "VPC"]),
+    "MINVN": (0.5, 0.13, 1, "BAND", ["VSS", "BANDN"]),
+}
+PMOS_ROW = {
+    "MPASSP": (1.0, 0.5, 1, "BAND", ["VPCB", "VPC"]),
+    "MOFF": (1.0, 0.5, 1, "BANDN", ["VDD", "VPCB"]),
+    "MINVP": (1.0, 0.13, 1, "BAND", ["VDD", "BANDN"]),
+    "MDIOP": (2.0, 2.0, 1, "VPC", ["VDD", "VPC"]),
+}
+PMOS_WELL = 25.6
+
+# CVG clear of the active sources
+MIM_BOX = (1.0, 3.5, 41.0, 43.5)
+VSS_PAD_X = 11.5
+VSS_NORTH_X = 36.75
+
+drawing = Drawing("bias_mirror")
+tracks = defaultdict(list)
+spine_ends = defaultdict(list)
+
+
+def strip_via(x, y, width=TRACK_WIDTH):
+    """Join a Metal1 strip to the Metal2 track at y, which is drawn later over all its vias."""
+    drawing.via("Metal1", "Metal2", x, y)
+    tracks[(round(y, 3), width)].append(x)
+
+
+def drop(net, y, bottom="Metal2"):
+    """Join a spine to the track or gate line that crosses it at y."""
+    drawing.via(bottom, "Metal3", SPINE[net], y)
+    spine_ends[net].append(y)
+    if bottom == "Metal2":
+        tracks[(round(y, 3), TRACK_WIDTH)].append(SPINE[net])
+    else:
+        # Widen the stack's Metal2, which alone is under the kit's minimum area.
+        drawing.box("Metal2", SPINE[net] - 0.3, y - 0.15, SPINE[net] + 0.3, y + 0.15)
+
+
+def gate_line(x, y, fingers):
+    """Poly bridge and contacts above one array unit; returns the contact centres."""
+    drawing.box("GatPoly", x + 0.34, y + 4.18, x + 1.34 + (fingers - 1) * 1.38, y + 4.62)
+    centres = [x + 0.84 + finger * 1.38 for finger in range(fingers)]
+    for centre in centres:
+        drawing.box("Cont", centre - 0.08, y + 4.32, centre + 0.08, y + 4.48)
+    return centres
+
+
+# SOURCE ARRAY
+source_x = CENTRE - (15 * SOURCE_PITCH + 1.68) / 2
+for row, pattern in enumerate(SOURCE_PATTERN):
+    y = SOURCE_Y + row * ROW_PITCH
+    supply = y + SOURCE_TRACK["VDD"]
+    gates = []
+    for column, group in enumerate(pattern):
+        x = source_x + column * SOURCE_PITCH
+        drawing.pcell("pmos", x, y, w="4u", l="1u", ng=1)
+        centres = gate_line(x, y, 1)
+        strip_via(x + 0.15, supply, 0.5)
+        if group == "D":
+            strip_via(x + 1.53, supply, 0.5)
+
+            # gate to source
+            drawing.box("Metal1", x + 0.07, y + 4.30, centres[0] + 0.13, y + 4.50)
+            drawing.box("Metal1", x + 0.07, y + 3.90, x + 0.23, y + 4.50)
+        else:
+            strip_via(x + 1.53, y + SOURCE_TRACK[SOURCE_DRAIN[group]])
+            gates += centres
+    tracks[(round(supply, 3), 0.5)] += VDD_SPINES
+
+    # IREF gate line and spines
+    if gates:
+        drawing.box("Metal1", gates[0] - 0.13, y + 4.30, gates[-1] + 0.13, y + 4.50)
+        drop("IREF", y + 4.40, "Metal1")
+        for net in sorted({SOURCE_DRAIN[group] for group in pattern if group != "D"}):
+            drop(net, y + SOURCE_TRACK[net])
+drawing.box("pSD", source_x - 0.18, SOURCE_Y - 0.30, source_x + 15 * SOURCE_PITCH + 1.86, SOURCE_Y + 5 * ROW_PITCH + 4.70)
+
+# CASCODE ARRAY
+cascode_x = CENTRE - (9 * CASCODE_PITCH + 3.06) / 2
+for row, pattern in enumerate(CASCODE_PATTERN):
+    y = CASCODE_Y + row * ROW_PITCH
+    gates = []
+    for column, group in enumerate(pattern):
+        x = cascode_x + column * CASCODE_PITCH
+        source, drain, gate = CASCODE_NETS[group]
+        drawing.pcell("pmos", x, y, w="8u", l="1u", ng=2)
+        gates += gate_line(x, y, 2)
+        strip_via(x + 0.15, y + CASCODE_TRACK[source])
+        strip_via(x + 2.91, y + CASCODE_TRACK[source])
+        strip_via(x + 1.53, y + CASCODE_TRACK[drain])
+
+    # gate line and spines
+    drawing.box("Metal1", gates[0] - 0.13, y + 4.30, gates[-1] + 0.13, y + 4.50)
+    drop(gate, y + 4.40, "Metal1")
+    for net in sorted({name for group in pattern for name in CASCODE_NETS[group][:2]}):
+        drop(net, y + CASCODE_TRACK[net])
+drawing.box("pSD", cascode_x - 0.18, CASCODE_Y - 0.30, cascode_x + 9 * CASCODE_PITCH + 3.24, CASCODE_Y + 4 * ROW_PITCH + 4.70)
+
+# DEVICE ROW
+channel = {net: CHANNEL_Y + 0.6 * index for index, net in enumerate(CHANNEL)}
+
+
+def stub(x, y, net):
+    """A Metal1 line from a terminal at y up to its channel track, or down to the tie rail."""
+    if net in ("VSS", "VDD"):
+        drawing.box("Metal1", x - 0.08, SUPPLY_RAIL, x + 0.08, y)
+    else:
+        drawing.box("Metal1", x - 0.08, y, x + 0.08, channel[net])
+        strip_via(x, channel[net])
+
+
+def device(kind, x, width, length, fingers, gate, strips):
+    """One device under the channel, its gate tab left of its first strip; returns its right edge."""
+    finger = width / fingers
+    pitch = length + 0.38
+    drawing.pcell(kind, x, DEVICE_TOP - finger, w=f"{width}u", l=f"{length}u", ng=fingers)
+    drawing.box("GatPoly", x - 0.55, DEVICE_TOP + 0.18, x + 0.34 + (fingers - 1) * pitch + length, DEVICE_TOP + 0.50)
+    drawing.box("Cont", x - 0.48, DEVICE_TOP + 0.26, x - 0.32, DEVICE_TOP + 0.42)
+    stub(x - 0.40, DEVICE_TOP + 0.21, gate)
+    for index, net in enumerate(strips):
+        end = DEVICE_TOP - finger + 0.1 if net in ("VSS", "VDD") else DEVICE_TOP - 0.1
+        stub(x + 0.15 + index * pitch, end, net)
+    return x + 0.68 + fingers * length + (fingers - 1) * 0.38
+
+
+x = 4.5
+for width, length, fingers, gate, strips in NMOS_ROW.values():
+    x = device("nmos", x, width, length, fingers, gate, strips) + 0.85
+drawing.pcell("ptap1", 3.5, SUPPLY_RAIL - 0.5, w=f"{PMOS_WELL - 4.1:.2f}u", l="1u")
+
+# PMOS well
+x = PMOS_WELL + 1.0
+for width, length, fingers, gate, strips in PMOS_ROW.values():
+    x = device("pmos", x, width, length, fingers, gate, strips) + 0.85
+drawing.box("pSD", PMOS_WELL + 0.3, DEVICE_TOP - 2.3, x - 0.6, DEVICE_TOP + 0.65)
+drawing.box("NWell", PMOS_WELL, 0.76, WIDTH - 0.76, DEVICE_TOP + 0.6)
+drawing.pcell("ntap1", PMOS_WELL + 0.4, SUPPLY_RAIL - 0.5, w=f"{WIDTH - PMOS_WELL - 1.4:.2f}u", l="1u")
+drawing.via("Metal1", "Metal3", VDD_SPINES[1], SUPPLY_RAIL, 2, 2)
+
+# channel to spines and pad
+for net in ("VG", "VCAS", "NBIAS", "VPC", "VPCB"):
+    drop(net, channel[net])
+tracks[(round(channel["BAND"], 3), TRACK_WIDTH)].append(PAD)
+
+# WELL AND TIES
+drawing.box("NWell", 0.76, VDD_RAIL - 0.74, WIDTH - 0.76, HEIGHT - 0.76)
+drawing.pcell("ntap1", 1.0, VDD_RAIL - 0.5, w=f"{WIDTH - 2}u", l="1u")
+drawing.pcell("ntap1", 1.0, HEIGHT - 2.0, w=f"{WIDTH - 2}u", l="1u")
+for spine in VDD_SPINES:
+    drawing.pcell("ntap1", spine - 0.5, VDD_RAIL + 0.9, w="1u", l=f"{HEIGHT - 2.4 - VDD_RAIL - 0.9:.2f}u")
+    # Column vias sit on the source rows' VDD tracks; elsewhere their Metal2 notches a track.
+    for y in [VDD_RAIL, HEIGHT - 1.5] + [SOURCE_Y + SOURCE_TRACK["VDD"] + ROW_PITCH * step for step in range(-5, 6)]:
+        drawing.via("Metal1", "Metal3", spine, y, 2, 2)
+    drawing.box("Metal3", spine - 0.6, 0, spine + 0.6, HEIGHT)
+
+# CAPACITOR
+left, bottom, right, top = MIM_BOX
+drawing.pcell("cmim", left, bottom, w=f"{right - left}u", l=f"{top - bottom}u")
+
+# top plate to VG pad
+drawing.via("Metal4", "TopMetal1", SPINE["VG"], PAD / 2, 4, 4)
+drawing.box("TopMetal1", SPINE["VG"] - 1.05, PAD / 2 - 1.05, SPINE["VG"] + 1.05, bottom + 1.0)
+
+# bottom plate to VSS pad
+drawing.via("Metal1", "Metal5", VSS_PAD_X, SUPPLY_RAIL, 2, 2)
+drawing.box("Metal5", VSS_PAD_X - 0.6, SUPPLY_RAIL - 0.5, VSS_PAD_X + 0.6, bottom)
+
+# bottom plate to north VSS pad, over the east dummies
+drawing.via("Metal3", "Metal5", VSS_NORTH_X, HEIGHT - PAD / 2, 2, 2)
+drawing.box("Metal5", VSS_NORTH_X - 0.6, top, VSS_NORTH_X + 0.6, HEIGHT - PAD / 2 + 0.4)
+
+# SPINES AND TRACKS
+for net, ends in spine_ends.items():
+    high = HEIGHT if net == "IREF" else max(ends) + 0.2
+    drawing.box("Metal3", SPINE[net] - 0.15, min(ends) - 0.2, SPINE[net] + 0.15, high)
+
+for (y, width), xs in tracks.items():
+    drawing.box("Metal2", min(xs) - 0.3, y - width / 2, max(xs) + 0.3, y + width / 2)
+
+# VG and VCAS down to their pads
+for net in ("VG", "VCAS"):
+    drawing.via("Metal2", "Metal4", SPINE[net], channel[net])
+    drawing.box("Metal4", SPINE[net] - 0.5, 0, SPINE[net] + 0.5, channel[net] + 0.3)
+
+# PORTS
+ports = [
+    ("VG", "Metal4", SPINE["VG"] - PAD / 2, 0),
+    ("VCAS", "Metal4", SPINE["VCAS"] - PAD / 2, 0),
+    ("VSS", "Metal3", VSS_PAD_X - PAD / 2, 0),
+    ("VSS", "Metal3", VSS_NORTH_X - PAD / 2, HEIGHT - PAD),
+    ("VDD", "Metal3", 0, 0),
+    ("VDD", "Metal3", WIDTH - PAD, 0),
+    ("VDD", "Metal3", 0, HEIGHT - PAD),
+    ("VDD", "Metal3", WIDTH - PAD, HEIGHT - PAD),
+    ("IREF", "Metal3", SPINE["IREF"] - PAD / 2, HEIGHT - PAD),
+    ("BAND", "Metal2", 0, channel["BAND"] - PAD / 2),
+]
+for net, layer, x, y in ports:
+    drawing.box(layer, x, y, x + PAD, y + PAD)
+    drawing.label(net, layer, x + PAD / 2, y + PAD / 2)
+
+drawing.write(output)

@@ -1,0 +1,105 @@
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing
+
+# BLOCKS
+# lna_input at the origin, lna_tank east of it on the OUT bridge, bias_mirror turned over north of it so that
+# its VG pad sits over lna_input's and the VG and VCAS routes never cross. RFIN and SRC leave west, OUT east.
+INPUT = pya.DTrans(pya.DVector(0, 0))
+TANK = pya.DTrans(pya.DVector(60.0, 90.0))
+MIRROR = pya.DTrans(pya.DTrans.M90, pya.DVector(48.0, 214.0))
+
+drawing = Drawing("lna_core")
+folder = os.path.dirname(output)
+
+
+def place(cell, where):
+    """Copy a block's GDS into the core as a cell of its own, place it, and return its labels by net."""
+    source = pya.Layout()
+    source.read(os.path.join(folder, f"{cell}.gds"))
+    top = source.top_cell()
+    block = drawing.layout.create_cell(cell)
+    block.copy_tree(top)
+    drawing.top.insert(pya.DCellInstArray(block.cell_index(), where))
+    labels = {}
+    for index in source.layer_indexes():
+        if source.get_info(index).datatype == 25:
+            for shape in top.shapes(index).each():
+                offset = shape.dtext.trans.disp
+                labels.setdefault(shape.dtext.string, []).append(where * pya.DPoint(offset.x, offset.y))
+    return labels
+
+
+def pad(where, x1, y1, x2, y2):
+    """A block's pin box in core coordinates."""
+    return where * pya.DBox(x1, y1, x2, y2)
+
+
+def north_pad(labels, net, width):
+    """The pad of 3 um height under the block's northmost label of a net, which sits at the pad's centre."""
+    point = max(labels[net], key=lambda point: point.y)
+    return pya.DBox(point.x - width / 2, point.y - 1.5, point.x + width / 2, point.y + 1.5)
+
+
+place("lna_input", INPUT)
+tank_labels = place("lna_tank", TANK)
+place("bias_mirror", MIRROR)
+
+# OUT BRIDGE
+drawing.box("TopMetal1", 53.0, 100.0, 61.0, 114.0)
+
+# VG AND VCAS
+# Metal4 carries these two alone, 8 um apart in the channel between lna_input and bias_mirror.
+vg_input, vg_mirror = pad(INPUT, 42.05, 196.6, 45.05, 200.0), pad(MIRROR, 4.5, 0.0, 7.5, 3.0)
+drawing.box("Metal4", vg_input.left, 199.0, vg_input.right, 207.0)
+drawing.box("Metal4", vg_mirror.left, 205.0, vg_mirror.right, 215.0)
+vcas_input, vcas_mirror = pad(INPUT, 8.0, 196.5, 11.0, 200.0), pad(MIRROR, 16.0, 0.0, 19.0, 3.0)
+drawing.box("Metal4", vcas_input.left, 199.0, vcas_input.right, 210.0)
+drawing.box("Metal4", vcas_input.left, 207.0, vcas_mirror.right, 210.0)
+drawing.box("Metal4", vcas_mirror.left, 207.0, vcas_mirror.right, 215.0)
+
+# VSS
+vss_input, vss_mirror, vss_tank = pad(INPUT, 27.0, 183.2, 30.0, 200.0), pad(MIRROR, 10.0, 0.0, 13.0, 3.0), north_pad(tank_labels, "VSS", 12.0)
+drawing.box("Metal3", vss_input.left, 199.0, vss_input.right, 212.0)
+drawing.box("Metal3", vss_input.left, 209.0, vss_tank.right, 212.0)
+drawing.box("Metal3", vss_mirror.left, 209.0, vss_mirror.right, 215.0)
+drawing.box("Metal3", vss_tank.left, vss_tank.top - 1.0, vss_tank.right, 212.0)
+
+# VDD
+# A Metal5 rail at y 203 to 206 under the channel's other routes, reached from each pad by a via stack.
+VDD_RAIL = (203.0, 206.0)
+vdd_input, vdd_tank = pad(INPUT, 49.5, 168.8, 52.5, 200.0), north_pad(tank_labels, "VDD", 3.0)
+vdd_mirror = [pad(MIRROR, 0.0, 0.0, 3.0, 3.0), pad(MIRROR, 39.0, 0.0, 42.0, 3.0)]
+drawing.box("Metal5", vdd_mirror[1].left, VDD_RAIL[0], vdd_tank.right, VDD_RAIL[1])
+for box in vdd_mirror:
+    drawing.via("Metal3", "Metal5", box.center().x, box.bottom + 1.0, 2, 2)
+    drawing.box("Metal5", box.left, VDD_RAIL[0], box.right, box.bottom + 1.5)
+drawing.box("Metal3", vdd_input.left, 199.0, vdd_input.right, VDD_RAIL[1])
+drawing.via("Metal3", "Metal5", vdd_input.center().x, sum(VDD_RAIL) / 2, 2, 2)
+drawing.box("Metal3", vdd_tank.left, vdd_tank.top - 1.0, vdd_tank.right, VDD_RAIL[1])
+drawing.via("Metal3", "Metal5", vdd_tank.center().x, sum(VDD_RAIL) / 2, 2, 2)
+
+# BAND
+# One Metal2 trunk east of lna_input, 2 um clear of it and of lna_tank.
+band_input, band_tank, band_mirror = pad(INPUT, 45.5, 191.5, 48.5, 200.0), pad(TANK, 0.0, 0.3, 3.0, 3.3), pad(MIRROR, 0.0, 8.4, 3.0, 11.4)
+TRUNK = (56.0, 58.0)
+drawing.box("Metal2", TRUNK[0], band_tank.bottom, TRUNK[1], band_mirror.top)
+drawing.box("Metal2", band_mirror.left, band_mirror.bottom, TRUNK[1], band_mirror.top)
+drawing.box("Metal2", band_input.left, 199.0, TRUNK[1], 202.0)
+drawing.box("Metal2", TRUNK[0], band_tank.bottom, band_tank.right, band_tank.top)
+
+# PORTS
+drawing.label("RFIN", "Metal3", 1.5, 195.0)
+drawing.label("SRC", "Metal3", 1.5, 110.0)
+drawing.label("OUT", "TopMetal1", 100.0, 108.0)
+iref = pad(MIRROR, 7.5, 69.3, 10.5, 72.3)
+drawing.label("IREF", "Metal3", iref.center().x, iref.center().y)
+drawing.label("BAND", "Metal2", sum(TRUNK) / 2, 150.0)
+drawing.label("VDD", "Metal5", 80.0, sum(VDD_RAIL) / 2)
+drawing.label("VSS", "Metal3", 70.0, 210.5)
+
+drawing.write(output)

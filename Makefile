@@ -1,5 +1,5 @@
 CELLS := lna_input lna_tank bias_mirror bias_ref
-BENCHES := ac noise sp startup function iip3
+BENCHES := ac noise sp startup function loop iip3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BASE_PYTHON := $(shell readlink -f "$$(command -v python3)")

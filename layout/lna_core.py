@@ -103,3 +103,9 @@ drawing.label("VDD", "Metal5", 80.0, sum(VDD_RAIL) / 2)
 drawing.label("VSS", "Metal3", 70.0, 210.5)
 
 drawing.write(output)
+
+# WIRE RESISTANCE
+# Squares times sheet resistance (TopMetal1 0.018 ohm/sq). SRC and RFIN leave from lna_input's own pins, and the
+# switch returns lie inside lna_input and lna_tank, whose scripts list them.
+#   route                         layer        width   length  squares  ohms
+#   OUT bridge, input to tank     TopMetal1    14      8       0.57     0.010

@@ -1,5 +1,5 @@
 * klaro-lna iip3: two tones 10.23 MHz either side of each band centre, -35 dBm each from 50 ohm
-* Every product is a multiple of 10.23 MHz, so the whole 97.75 ns periods of the second half hold them all.
+* Every product is a multiple of 10.23 MHz, so the last whole 97.75 ns period, after 27 ns of settling, holds them all.
 .include design/klaro_lna.spice
 .include benches/board.spice
 .include benches/fixture.spice
@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 
 * L2
-tran 10p 200n 0 10p
+tran 10p 125n 0 10p
 let v_out = v(out)
 let v_emf = v(emf)
 wrdata iip3_l2.dat v_out v_emf
@@ -23,7 +23,7 @@ wrdata iip3_l2.dat v_out v_emf
 alterparam band=1
 alterparam f0=1.57542e9
 reset
-tran 10p 200n 0 10p
+tran 10p 125n 0 10p
 let v_out = v(out)
 let v_emf = v(emf)
 wrdata iip3_l1.dat v_out v_emf

@@ -2,8 +2,10 @@ Crossings
 =========
 
 The four sign-off corners pair slow transistors with slow passives and fast with fast. We also ran the crossings that
-the ranges allow, once and outside CI, with ``make crossings`` (benches/crossings.toml, whole amplifier in schematic
-transistors, no mismatch) on 2026-12-23. iip3 was not run there.
+the ranges allow, once and outside CI, with the benches of ``make crossings`` (benches/crossings.toml, no mismatch) on
+2026-12-24, on the extracted core with bias_ref as a schematic. The runs went through ``signoff sim`` one bench and one
+crossing at a time, five at once. iip3 and loop were not run there. An earlier run on the schematics, on 2026-12-23,
+held every limit too and is replaced by this one.
 
 .. list-table::
    :header-rows: 1
@@ -28,44 +30,49 @@ transistors, no mismatch) on 2026-12-23. iip3 was not run there.
      - ff_cold_wcs
      - ss_hot_bcs
    * - gain L2 / L1 (dB)
-     - 20.05 / 19.65
-     - 21.84 / 21.59
-     - 20.21 / 19.83
-     - 21.16 / 21.16
+     - 20.30 / 19.92
+     - 22.07 / 21.74
+     - 20.11 / 20.01
+     - 21.40 / 21.38
    * - S11 L2 / L1, worst in band (dB)
-     - -10.1 / -13.2
-     - -12.6 / -17.5
-     - -18.8 / -21.1
-     - -11.0 / -14.4
+     - -9.6 / -10.6
+     - -12.6 / -12.4
+     - -16.8 / -13.8
+     - -10.9 / -12.0
    * - NF L2 / L1, worst in band (dB)
-     - 1.16 / 1.68
-     - 0.68 / 1.02
-     - 0.72 / 1.12
-     - 1.08 / 1.54
+     - 1.06 / 1.47
+     - 0.61 / 0.88
+     - 0.67 / 1.00
+     - 0.97 / 1.33
    * - K min L2 / L1
-     - 4.65 / 3.68
-     - 4.72 / 3.59
-     - 6.27 / 5.01
-     - 4.54 / 3.23
+     - 4.62 / 2.42
+     - 4.57 / 1.94
+     - 5.98 / 3.03
+     - 4.51 / 2.08
    * - B1 min L2 / L1
-     - 0.049 / 0.019
-     - 0.044 / 0.017
-     - 0.033 / 0.017
-     - 0.052 / 0.018
+     - 0.051 / 0.011
+     - 0.046 / 0.008
+     - 0.035 / 0.010
+     - 0.054 / 0.009
    * - settle L2 / L1 (%)
      - < 1e-7
      - < 1e-7
      - < 1e-6
      - < 1e-6
+   * - supply power L2 / L1 (mW)
+     - 4.69 / 2.54
+     - 5.82 / 3.13
+     - 5.47 / 2.95
+     - 6.01 / 3.25
    * - tone gain in transient L2 / L1 (dB)
-     - 20.32 / 19.83
-     - 22.13 / 21.78
-     - 19.68 / 19.15
-     - 21.45 / 21.34
+     - 20.55 / 20.06
+     - 22.34 / 21.86
+     - 19.57 / 19.32
+     - 21.65 / 21.49
 
-Every figure holds its limit at every crossing. The tightest are S11 in L2 at ff_hot_low (-10.1 dB against -8 dB) and
-the L1 tone gain at ff_cold_wcs (19.1 dB against 18 dB). Neither case was taken further, so no new row was added.
+Every figure holds its every-corner limit at every crossing. The tightest is S11 in L2 at ff_hot_low, -9.6 dB against
+-8 dB, which would miss the -10 dB that holds at tt alone. The L1 K falls to 1.94 at ss_cold_bcs, still well above 1.
+No case was taken further, so no new row was added.
 
-At ff_hot_low in L1 an operating point of the ac deck gave 1.058 V on the Cext switch node and 1.074 V on the tank
-switch node with VDD at 1.08 V, so both pull-ups hold their node well within 0.2 V of VDD against the off switches'
-leakage.
+The switch-node check of the design review (both pull-ups within 0.2 V of VDD in L1 at ff_hot_low) was made on the
+schematic run of 2026-12-23, which read 1.058 V and 1.074 V with VDD at 1.08 V. It was not repeated on the extraction.

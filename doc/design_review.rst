@@ -3,8 +3,9 @@ Design review
 
 The plan was read against the requirements before any design work, by reviewers with no part in it. They worked
 concrete cases by hand and from the kit and ngspice sources, without circuit simulation. A second reading of the plan
-later added two cases on layout and extraction. Each case below held for the plan. The last column names the test or
-run that covers it now, or the open item that waits for the part not built yet.
+later added two cases on layout and extraction (rows 9 and 10). Each case below held for the plan. The last column
+names the test or run that covers it now. "The sign-off run" is the whole CI run of 2026-12-24 on a clean clone,
+which simulates the extracted core at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +33,9 @@ run that covers it now, or the open item that waits for the part not built yet.
      - serious
      - M1 is 20 repeated rfmode=1 instances, 2 Ω in parallel. The extracted run must carry the same resistance or
        list the difference.
-     - The noise bench, which prints the gate-resistance share of the output noise (7.8% in L2, 9.0% in L1 at tt, schematic, whole sign-off run of 2026-12-23).
-       The extracted run is an open item.
+     - The noise bench, which prints the gate-resistance share of the output noise: 7.9% in L2 and 9.1% in L1 at
+       tt on the schematic (``signoff sim signoff/klaro_lna.toml noise --corner tt --schematic``, 2026-12-24),
+       2.2% and 2.1% on the extraction (the sign-off run). The difference is the listed margin rg_share.
    * - 4
      - With the start-up cut, M1 carries under 1 µA at 30 and 100 µs, so a plain settle figure reads 0%. A PWL
        supply with no dc value solves the operating point at 0 V.
@@ -71,11 +73,75 @@ run that covers it now, or the open item that waits for the part not built yet.
      - The ac, noise, sp and model benches must load the extracted netlists of every drawn block, and a wire load
        is zeroed only in runs that use that extraction. Until then these rows are judged on schematics with
        estimated wire loads, which the pending list says.
-     - Not built yet: the open item extracted_rows.
+     - lna_core is listed with its layout key in klaro_lna.toml, so every bench of the sign-off run simulates its
+       extraction. Only the loads outside the core (RFIN, SRC and OUT to their pads, IREF) stay as estimates.
    * - 10
      - Three blocks drawn apart leave the OUT, VG and VCAS routes in no layout, so they are never checked, extracted
        or simulated, and coupling from OUT to RFIN is missed.
      - serious
      - A core layout places and routes the three blocks and passes DRC, LVS and extraction, and its netlist serves
        the extracted rows. The estimated loads on the wires between blocks stay until then.
-     - Not built yet: the open item core_layout.
+     - signoff/lna_core.toml: DRC, LVS and extraction of the assembled core, and its isolation rows from OUT to
+       RFIN at every corner. The planted fault out_over_rfin lays an OUT strap over RFIN and must fail
+       isolation_l1.
+
+Second round
+------------
+
+After the first circuit met every row on schematics, the plan gained the core level, a configuration of kind analog
+for each drawn cell, the loop stability row and a model fitted from block runs. One reviewer read the changed plan
+with small ngspice and KLayout trials. The numbers follow the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Read on M1's current, the loop's ringing near 100 MHz passes Rg into Cm and Ctot, a low-pass near 1 µs. A
+       VG step with 25% overshoot reached M1's gate with none.
+     - serious
+     - The loop row reads VG ahead of Rg after a current step with an edge faster than the loop.
+     - The loop bench: 2 µA into VG with a 1 ns edge, 0.1 ns steps, at every corner in both states (sign-off run),
+       and the loop measurement tests with a known second-order overshoot.
+   * - 10
+     - If the level above included lna_core.spice, the model deck would define lna_core twice. ngspice keeps the
+       first and only warns.
+     - serious
+     - klaro_lna.spice includes no file, and the model command fails on any "redefinition of .subckt".
+     - klaro_lna.spice includes no file now. The model command and its planted wrong include order come with the
+       model, an open item.
+   * - 11
+     - signoff gives each extracted M1 finger the RF model, so the 40 Ω term is shared among all fingers and the
+       extracted NF is optimistic.
+     - minor
+     - Cext tuned on the extraction. The gate-resistance share printed on both netlists and the difference listed.
+     - The noise bench on both netlists, and the listed margin rg_share (0.26 dB in L2, 0.32 dB in L1).
+   * - 12
+     - Extraction has no wire resistance. 1 Ω in SRC moves the L2 input reactance by about 7 Ω, and each ohm in
+       series with the switched tank plate costs about 0.34 dB of L2 gain.
+     - minor
+     - SRC, the gate feed, the switch returns and OUT drawn wide, with their resistance estimated from squares.
+     - The WIRE RESISTANCE tables at the end of each layout script: SRC bus 0.068 Ω, Cext switch return 0.114 Ω,
+       tank switch return 0.132 Ω, OUT 0.063 Ω in lna_input, 0.020 Ω in lna_tank and 0.010 Ω across the core.
+   * - 13
+     - A 5,000-step transient took 27.4 s with M1 as 160 extracted fingers against 3.5 s as 20 instances.
+     - minor
+     - The CI table has an extracted column and the first whole run on the extracted core is timed.
+     - The sign-off run, whose time the README gives.
+   * - 14
+     - Once lna_core has its layout key, the iip3 bench runs on the extraction, while the row's reason named a
+       schematic run.
+     - minor
+     - The locked reason says which netlist serves when.
+     - The README names the extracted run behind the IIP3 figures.
+   * - 15
+     - A circuit fault moves the model and the transistors together, so a refit hides it from the model rows.
+     - minor
+     - The model bench prints the model's own peak gain and frequency, and the fault fails a row the refit cannot
+       follow.
+     - Comes with the model, an open item.

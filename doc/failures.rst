@@ -52,3 +52,55 @@ Gate-resistance vectors in the noise deck
 
 A loop over M1's 20 instances named each vector as ``xm1_$unit.nsg13...``, and ngspice read ``unit.nsg13...`` as the
 variable name. The name is now written ``xm1_{$unit}.nsg13...``.
+
+Loop step read at IREF
+----------------------
+
+The first loop bench stepped IREF by 1 µA and read 14.8% overshoot of VG in both bands at tt on the schematic
+(``signoff sim signoff/klaro_lna.toml loop --corner tt``, 2026-12-24). VG peaked about 50 ns after the step and then
+fell slowly. That was no ringing: the step also moves VCAS, whose diodes charge CCAS in tens of ns, and a higher VCAS
+lowers the VG that holds the replica's current. The bench now steps 2 µA straight into VG, which leaves VCAS alone,
+and reads no overshoot.
+
+Servo of the input bench on a gate-tunnelling solution
+------------------------------------------------------
+
+The lna_input bench first held the stage at its design current with an unbounded servo on VG. The operating point
+settled at VG of -36 kV in L2, where M1's gate tunnelling current met the target (``signoff sim
+signoff/lna_input.toml input --corner tt --schematic``, 2026-12-24). VG is now bounded to 0 to 1.2 V.
+
+Input real part lost to RFIN parasitics
+---------------------------------------
+
+On the first extraction of lna_input the real part at RFIN fell from 40.7 to 33.6 Ω in L2 and from 43.3 to 30.7 Ω
+in L1, and the whole amplifier read S11 of -9.8 dB in L1 at tt (``signoff sim signoff/lna_input.toml input --corner
+tt`` and ``signoff sim signoff/klaro_lna.toml ac --corner tt``, 2026-12-24). Magic found 77 fF from RFIN to VSS,
+20 fF to CASC and 15 fF to VCAS. At the gate these act as a shunt, which the source degeneration does not turn into
+real part. The rfnmos gate ring ran 0.36 µm from the guard ring and a stacked Metal3 to TopMetal2 gate bus lay over
+the column. We turned the gate ring off, feed each unit's two gate bars through their own pads, and run the gate bus
+on TopMetal1 alone. The shunt fell to 66 fF, of which about 34 fF lie inside the rfnmos cells, and the real part
+came back to 38.1 and 36.8 Ω.
+
+L1 tank detuned by the off switch's drain capacitance
+-----------------------------------------------------
+
+On the first extraction the whole amplifier peaked at 1.496 GHz in L1 and 1.204 GHz in L2 at tt. The tank switch's
+bottom node XT coupled 122 fF to VSS, mostly through the Metal3 and Metal4 source buses under the Metal5 plate, and
+that capacitance sits in series with the switched plate in L1. The core wiring and the input's OUT bus added about
+0.16 pF in both bands. The buses under the plate are now Metal1 and Metal2 only (XT to VSS 90 fF). The rest of the
+detuning was taken up by the plates: CFIX went from 37.3 to 35.35 µm square and CSW from 35.7 to 36.85 µm square,
+which put both peaks back within 0.2% of the band centres.
+
+Wide-line pairs missed by the rule script
+-----------------------------------------
+
+The first rule script measured the space beside wide lines with KLayout's shielded separation check, and a wide
+line beside another wide line read no pair at all. The wide part of the second line coincides with its edge and
+shields it. The script now checks unshielded, and its tests place wide lines on both sides.
+
+IIP3 with a coarser time step
+-----------------------------
+
+The iip3 bench on the extracted core did not finish in 10 minutes at 10 ps. At 20 ps the schematic's L1 IIP3 moved
+from -6.9 to -12.7 dBm (``signoff sim`` of iip3 at tt on the schematic with both steps, 2026-12-24), so the bench keeps
+10 ps and is given 30 minutes.

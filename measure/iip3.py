@@ -4,6 +4,7 @@ from table import HALF_WIDTH, Table, decibel, main
 
 SPACING = HALF_WIDTH  # the tones sit on the band edges
 SAMPLES = 8  # points per period of the highest product, at least
+SETTLE = 25e-9  # the schematic's IIP3 moves 0.03 dB between windows that start 25 ns and 102 ns in
 SOURCE = 50
 
 
@@ -15,20 +16,20 @@ def measure(folder, band, centre):
     table = Table(folder / f"iip3_{band}.dat", "time", ["v_out", "v_emf"])
 
     # WINDOW
+    # The last whole period of the tone spacing, once the input match and the tank have settled.
     harmonic = round(centre / SPACING)
     if abs(centre - harmonic * SPACING) > 1e-6 * centre:
         table.fail(f"centre {centre:g} Hz is not a multiple of {SPACING:g} Hz")
     period = 1 / SPACING
     stop = table.scale[-1]
-    periods = int((stop - table.scale[0]) / 2 / period + 1e-6)
-    if periods < 1:
-        table.fail(f"record is shorter than two periods of {SPACING:g} Hz")
-    start = stop - periods * period
+    start = stop - period
+    if start < table.scale[0] + SETTLE:
+        table.fail(f"record is shorter than {SETTLE * 1e9:g} ns of settling and one period of {SPACING:g} Hz")
     table.check_step(start, stop, 1 / ((harmonic + 3) * SPACING * SAMPLES))
 
     # Eight points per carrier period resolve the second harmonic and keep
     # the third from folding onto the band.
-    count = table.grid(start, stop, periods, SAMPLES * harmonic)
+    count = table.grid(start, stop, 1, SAMPLES * harmonic)
 
     def level(name, frequency):
         return abs(table.amplitude(table[name], frequency, start, stop, count))

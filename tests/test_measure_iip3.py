@@ -17,7 +17,7 @@ def write_two_tone(folder, band, low_product, high_product, base_periods=2.4):
         return amplitude * np.cos(2 * np.pi * frequency * time + phase)
 
     emf = tone(lower, 0.010) + tone(upper, 0.012, 1.1)
-    burst = np.where(time < base_periods / SPACING / 2, 3.0, 1.0)
+    burst = np.where(time < (base_periods - 1) / SPACING, 3.0, 1.0)  # outside the last whole period
     out = (burst * (tone(lower, 0.10, 0.3) + tone(upper, 0.15, 2.0))
            + tone(2 * lower - upper, low_product, 0.9) + tone(2 * upper - lower, high_product, -0.4)
            + tone(2 * centre, 0.05) + 0.2)
@@ -39,8 +39,8 @@ def test_lower_of_the_two_products(tmp_path):
     assert values["iip3_l1_dbm"] == pytest.approx(expected(0.010, 0.10, 1e-3), abs=0.02)
 
 
-def test_record_shorter_than_two_periods_fails(tmp_path):
-    write_two_tone(tmp_path, "l2", 1e-4, 1e-3, base_periods=1.9)
+def test_record_without_settling_time_fails(tmp_path):
+    write_two_tone(tmp_path, "l2", 1e-4, 1e-3, base_periods=1.2)
     write_two_tone(tmp_path, "l1", 1e-4, 1e-3)
     assert_fails(run_script("iip3", tmp_path), "iip3_l2.dat: record is shorter")
 

@@ -59,7 +59,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # RUNS
-sim: netlists venv
+sim: netlists layout venv
 	@for bench in $(BENCHES); do signoff sim signoff/klaro_lna.toml $$bench --corner tt || exit 1; done
 
 # Run once outside CI before the corners close, and record the result in doc/crossings.rst.

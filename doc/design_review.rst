@@ -132,7 +132,8 @@ with small ngspice and KLayout trials. The numbers follow the review.
      - A 5,000-step transient took 27.4 s with M1 as 160 extracted fingers against 3.5 s as 20 instances.
      - minor
      - The CI table has an extracted column and the first whole run on the extracted core is timed.
-     - The sign-off run, whose time the README gives.
+     - The sign-off run took 26.6 minutes and a second clean-clone run 32.7 minutes. The README gives both, and
+       the 30-minute aim is open as ci_time.
    * - 14
      - Once lna_core has its layout key, the iip3 bench runs on the extraction, while the row's reason named a
        schematic run.

@@ -87,8 +87,11 @@ Two planted faults run in the same CI run and are caught: the start-up branch of
 an OUT strap laid over lna_input's RFIN gate bus (tests/faults/out_over_rfin.patch), which passes DRC and LVS and
 fails the core's isolation_l1.
 
-The whole CI run took 26 minutes 34 seconds on this machine (8 cores). Most of it goes to the extracted transients:
-the 14 start-up transients, and the IIP3 two-tone run, which takes about 12 minutes alone and is listed first.
+Two whole clean-clone CI runs on this machine (8 cores) took 26 minutes 34 seconds and, after the last bench change,
+32 minutes 41 seconds, with the same figures. Most of the time goes to the extracted transients: the 14 start-up
+transients and the IIP3 two-tone run, which takes about 12 minutes alone. signoff starts the runs in the order of the
+locked rows, so the IIP3 run waits for a free core behind the start-up runs, and that tail decides whether CI ends
+under 30 minutes. The aim is open in signoff/pending as ci_time.
 
 ## Using it
 

@@ -1,5 +1,5 @@
 CELLS := lna_input lna_tank bias_mirror bias_ref
-BENCHES := ac noise sp startup function loop iip3
+BENCHES := ac noise sp startup function loop iip3 model
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BASE_PYTHON := $(shell readlink -f "$$(command -v python3)")
@@ -11,14 +11,9 @@ PDK_ROOT ?= /opt/pdk
 
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs ss_hot_bcs
 
-.PHONY: all schematics netlists layout rules pictures venv sim crossings check test signoff clean
+.PHONY: all netlists layout rules pictures venv model sim crossings records plots check test signoff clean
 
-all: netlists layout venv
-
-# SCHEMATICS
-# The .sch and .sym files are typed out from design/src and committed beside it.
-schematics:
-	python3 design/schematics.py $(CELLS)
+all: netlists layout model venv
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -50,6 +45,13 @@ pictures: $(LAYOUTS)
 rules: $(LAYOUTS) venv
 	$(PYTHON) layout/rules.py $(LAYOUTS)
 
+# MODEL
+model: build/klaro_lna.osdi
+
+build/klaro_lna.osdi: model/klaro_lna.va
+	@mkdir -p build
+	openvaf $< -o $@ >build/openvaf.log 2>&1 || { cat build/openvaf.log; exit 1; }
+
 # PYTHON
 venv: $(VENV)/.done
 
@@ -59,7 +61,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # RUNS
-sim: netlists layout venv
+sim: netlists layout model venv
 	@for bench in $(BENCHES); do signoff sim signoff/klaro_lna.toml $$bench --corner tt || exit 1; done
 
 # Run once outside CI before the corners close, and record the result in doc/crossings.rst.
@@ -68,16 +70,42 @@ crossings: netlists venv
 		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \
 	done; done
 
+# Long records on the model, outside CI. Results go to doc/records.rst, the curves to build/records.
+records: netlists layout model venv
+	$(PYTHON) model/records.py
+
+# The datasheet's plots, from the last records run.
+plots: $(VENV)/.plots
+	$(PYTHON) doc/plots.py
+
+$(VENV)/.plots: $(VENV)/.done doc/requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	touch $@
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, whole; the .limits.toml files are included by them.
+# Every configuration in signoff/, whole; the .limits.toml files are included by them. klaro_lna takes most of
+# the time, so the configurations run side by side, each into its own log, which is printed whole once all end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout venv
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+signoff: netlists layout model venv
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		{ signoff run $$config >build/logs/$$name.log 2>&1; echo $$? >build/logs/$$name.status; } & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; \
+	exit $$status
 
-check: test rules signoff
+# The tests and the rule script run beside the sign-off runs.
+check:
+	$(MAKE) --no-print-directory -j3 test rules signoff
 
 clean:
 	rm -rf build

@@ -2,17 +2,18 @@
 
 * BOARD
 * Cm and Lg in series from the 50 ohm source to RFIN, Ls from SRC to LSGND. Each inductor's loss is a
-* series resistor for its Q at the band centre in use, fixed over any sweep.
-.subckt board IN RFIN SRC LSGND f0=1.2276e9 cm=47p lg=14n ls=0.9n q=30
+* series resistor for its Q at the band centre in use, fixed over any sweep. noisy=0 silences the losses
+* where a fixture reads the IP's own noise.
+.subckt board IN RFIN SRC LSGND f0=1.2276e9 cm=47p lg=14n ls=0.9n q=30 noisy=1
 CM IN NG {cm}
 LG NG NGR {lg}
-RLG NGR RFIN {6.283185307*f0*lg/q}
-XLS SRC LSGND bond_wire f0={f0} ls={ls} q={q}
+RLG NGR RFIN {6.283185307*f0*lg/q} noisy={noisy}
+XLS SRC LSGND bond_wire f0={f0} ls={ls} q={q} noisy={noisy}
 .ends board
 
-.subckt bond_wire SRC LSGND f0=1.2276e9 ls=0.9n q=30
+.subckt bond_wire SRC LSGND f0=1.2276e9 ls=0.9n q=30 noisy=1
 LS SRC NSR {ls}
-RLS NSR LSGND {6.283185307*f0*ls/q}
+RLS NSR LSGND {6.283185307*f0*ls/q} noisy={noisy}
 .ends bond_wire
 
 * TANK INDUCTOR

@@ -4,82 +4,138 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by design/schematics.py from design/src/bias_ref.dev. Edit that file, not this one.} 0 -120 0 0 0.3 0.3 {}
-C {iopin.sym} 0 -60 0 0 {name=p1 lab=IREF}
-C {iopin.sym} 140 -60 0 0 {name=p2 lab=VDD}
-C {iopin.sym} 280 -60 0 0 {name=p3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 80 0 0 {name=MN1 w=50u l=4u ng=4}
-C {lab_pin.sym} 60 50 0 1 {name=l11 lab=VN}
-C {lab_pin.sym} 20 80 0 0 {name=l12 lab=VN}
-C {lab_pin.sym} 60 110 0 1 {name=l13 lab=VSS}
-C {lab_pin.sym} 60 80 0 1 {name=l14 lab=VSS}
-T {diode, weak inversion at 20 uA, L 4 um for matching} 80 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=MN2_1 w=50u l=16u ng=4}
-C {lab_pin.sym} 420 50 0 1 {name=l17 lab=VP}
-C {lab_pin.sym} 380 80 0 0 {name=l18 lab=VN}
-C {lab_pin.sym} 420 110 0 1 {name=l19 lab=VR}
-C {lab_pin.sym} 420 80 0 1 {name=l20 lab=VSS}
-T {four units, L 16 um lowers Vth and flattens the drift over temperature} 440 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 80 0 0 {name=MN2_2 w=50u l=16u ng=4}
-C {lab_pin.sym} 780 50 0 1 {name=l23 lab=VP}
-C {lab_pin.sym} 740 80 0 0 {name=l24 lab=VN}
-C {lab_pin.sym} 780 110 0 1 {name=l25 lab=VR}
-C {lab_pin.sym} 780 80 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 80 0 0 {name=MN2_3 w=50u l=16u ng=4}
-C {lab_pin.sym} 1140 50 0 1 {name=l28 lab=VP}
-C {lab_pin.sym} 1100 80 0 0 {name=l29 lab=VN}
-C {lab_pin.sym} 1140 110 0 1 {name=l30 lab=VR}
-C {lab_pin.sym} 1140 80 0 1 {name=l31 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 80 0 0 {name=MN2_4 w=50u l=16u ng=4}
-C {lab_pin.sym} 1500 50 0 1 {name=l33 lab=VP}
-C {lab_pin.sym} 1460 80 0 0 {name=l34 lab=VN}
-C {lab_pin.sym} 1500 110 0 1 {name=l35 lab=VR}
-C {lab_pin.sym} 1500 80 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 80 0 0 {name=MP1 w=20u l=2u ng=4}
-C {lab_pin.sym} 1860 110 0 1 {name=l38 lab=VN}
-C {lab_pin.sym} 1820 80 0 0 {name=l39 lab=VP}
-C {lab_pin.sym} 1860 50 0 1 {name=l40 lab=VDD}
-C {lab_pin.sym} 1860 80 0 1 {name=l41 lab=VDD}
-T {1:1 mirror, L 2 um for output resistance} 1880 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 280 0 0 {name=MP2 w=20u l=2u ng=4}
-C {lab_pin.sym} 60 310 0 1 {name=l44 lab=VP}
-C {lab_pin.sym} 20 280 0 0 {name=l45 lab=VP}
-C {lab_pin.sym} 60 250 0 1 {name=l46 lab=VDD}
-C {lab_pin.sym} 60 280 0 1 {name=l47 lab=VDD}
-T {diode of the mirror} 80 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 280 0 0 {name=R1 w=2u l=9.5u b=0 body=VSS}
-C {lab_pin.sym} 400 250 0 0 {name=l50 lab=VR}
-C {lab_pin.sym} 400 310 0 0 {name=l51 lab=VSS}
-T {about 1.3 kohm, sets IREF} 440 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 760 280 0 0 {name=RB w=0.5u l=96u b=9 body=VSS}
-C {lab_pin.sym} 760 250 0 0 {name=l54 lab=VDD}
-C {lab_pin.sym} 760 310 0 0 {name=l55 lab=VP}
-T {about 500 kohm, drains MN2 leakage so the loop can rest at zero current} 800 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 280 0 0 {name=C1 w=30u l=30u}
-C {lab_pin.sym} 1120 250 0 0 {name=l58 lab=VP}
-C {lab_pin.sym} 1120 310 0 0 {name=l59 lab=VDD}
-T {1.35 pF, holds the mirror off while VDD ramps} 1160 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 280 0 0 {name=MN3 w=50u l=4u ng=4}
-C {lab_pin.sym} 1500 250 0 1 {name=l62 lab=IREF}
-C {lab_pin.sym} 1460 280 0 0 {name=l63 lab=VN}
-C {lab_pin.sym} 1500 310 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 1500 280 0 1 {name=l65 lab=VSS}
-T {copy of MN1} 1520 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 280 0 0 {name=MS1 w=1u l=1u ng=1}
-C {lab_pin.sym} 1860 250 0 1 {name=l68 lab=VP}
-C {lab_pin.sym} 1820 280 0 0 {name=l69 lab=SU}
-C {lab_pin.sym} 1860 310 0 1 {name=l70 lab=VSS}
-C {lab_pin.sym} 1860 280 0 1 {name=l71 lab=VSS}
-T {pulls the mirror gate down while the loop is off} 1880 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 480 0 0 {name=MS2 w=5u l=4u ng=1}
-C {lab_pin.sym} 60 450 0 1 {name=l74 lab=SU}
-C {lab_pin.sym} 20 480 0 0 {name=l75 lab=VN}
-C {lab_pin.sym} 60 510 0 1 {name=l76 lab=VSS}
-C {lab_pin.sym} 60 480 0 1 {name=l77 lab=VSS}
-T {one tenth of MN1, holds SU low once the loop runs} 80 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=MS3 w=0.15u l=80u ng=1}
-C {lab_pin.sym} 420 510 0 1 {name=l80 lab=SU}
-C {lab_pin.sym} 380 480 0 0 {name=l81 lab=VSS}
-C {lab_pin.sym} 420 450 0 1 {name=l82 lab=VDD}
-C {lab_pin.sym} 420 480 0 1 {name=l83 lab=VDD}
-T {weak pull-up, about 0.1 uA} 440 520 0 0 0.2 0.2 {}
+C {iopin.sym} 1240 -220 0 0 {name=p1 lab=IREF}
+C {iopin.sym} -260 -440 0 1 {name=p2 lab=VDD}
+C {iopin.sym} -260 120 0 1 {name=p3 lab=VSS}
+N -260 -440 -80 -440 {lab=VDD}
+N -80 -440 180 -440 {lab=VDD}
+N 180 -440 420 -440 {lab=VDD}
+N 420 -440 860 -440 {lab=VDD}
+N 860 -440 980 -440 {lab=VDD}
+N -260 120 -220 120 {lab=VSS}
+N -220 120 -80 120 {lab=VSS}
+N -80 120 180 120 {lab=VSS}
+N 180 120 480 120 {lab=VSS}
+N 480 120 1140 120 {lab=VSS}
+
+T {START-UP} -260 -560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -240 0 1 {name=MS1 w=1u l=1u ng=1}
+N -220 -240 -220 -210 {lab=VSS}
+N -220 -210 -220 120 {lab=VSS}
+N -220 -270 -220 -310 {lab=VP}
+C {lab_pin.sym} -220 -310 0 0 {name=l1 lab=VP}
+T {Pulls the mirror gate
+down while the loop
+is off} -330 -200 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -360 0 1 {name=MS3 w=0.15u l=80u ng=1}
+N -80 -360 -80 -390 {lab=VDD}
+N -80 -390 -80 -440 {lab=VDD}
+N -40 -360 0 -360 {lab=VSS}
+C {lab_pin.sym} 0 -360 0 1 {name=l2 lab=VSS}
+T {Weak pull-up, about 0.1 uA} -220 -420 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -120 0 1 {name=MS2 w=5u l=4u ng=1}
+N -80 -120 -80 -90 {lab=VSS}
+N -80 -90 -80 120 {lab=VSS}
+N -80 -330 -80 -240 {lab=SU}
+N -80 -240 -80 -150 {lab=SU}
+N -180 -240 -80 -240 {lab=SU}
+C {lab_wire.sym} -130 -240 0 0 {name=l3 lab=SU}
+N -40 -120 120 -120 {lab=VN}
+N 120 -120 120 -250 {lab=VN}
+N 120 -250 180 -250 {lab=VN}
+T {One tenth of MN1, holds SU low
+once the loop runs} -200 -30 0 0 0.2 0.2 {layer=8}
+
+T {CORE LOOP} 160 -560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -360 0 1 {name=MP1 w=20u l=2u ng=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -360 0 0 {name=MP2 w=20u l=2u ng=4}
+N 180 -360 180 -390 {lab=VDD}
+N 180 -390 180 -440 {lab=VDD}
+N 420 -360 420 -390 {lab=VDD}
+N 420 -390 420 -440 {lab=VDD}
+N 220 -360 340 -360 {lab=VP}
+N 340 -360 380 -360 {lab=VP}
+N 340 -360 340 -280 {lab=VP}
+N 340 -280 420 -280 {lab=VP}
+N 420 -330 420 -280 {lab=VP}
+N 420 -280 420 -210 {lab=VP}
+N 420 -210 420 -150 {lab=VP}
+C {lab_wire.sym} 390 -280 0 0 {name=l4 lab=VP}
+T {1:1 mirror, L = 2 um
+for output resistance} 230 -428 0 0 0.2 0.2 {layer=8}
+T {Mirror diode} 480 -410 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 1 {name=MN1 w=50u l=4u ng=4}
+N 180 -120 180 -90 {lab=VSS}
+N 180 -90 180 120 {lab=VSS}
+N 180 -330 180 -250 {lab=VN}
+N 180 -250 180 -220 {lab=VN}
+N 180 -220 180 -150 {lab=VN}
+N 180 -220 260 -220 {lab=VN}
+N 260 -220 260 -120 {lab=VN}
+N 220 -120 260 -120 {lab=VN}
+N 260 -120 340 -120 {lab=VN}
+N 340 -120 380 -120 {lab=VN}
+T {Diode in weak inversion
+at 20 uA, L = 4 um
+for matching} 200 -30 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=MN2_1 w=50u l=16u ng=4}
+C {lab_pin.sym} 420 -120 0 1 {name=l5 lab=VSS}
+N 420 -90 420 -40 {lab=VR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -120 0 0 {name=MN2_2 w=50u l=16u ng=4}
+C {lab_pin.sym} 540 -120 0 1 {name=l6 lab=VSS}
+N 540 -150 540 -210 {lab=VP}
+N 500 -120 500 -180 {lab=VN}
+N 540 -90 540 -40 {lab=VR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -120 0 0 {name=MN2_3 w=50u l=16u ng=4}
+C {lab_pin.sym} 660 -120 0 1 {name=l7 lab=VSS}
+N 660 -150 660 -210 {lab=VP}
+N 620 -120 620 -180 {lab=VN}
+N 660 -90 660 -40 {lab=VR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -120 0 0 {name=MN2_4 w=50u l=16u ng=4}
+C {lab_pin.sym} 780 -120 0 1 {name=l8 lab=VSS}
+N 780 -150 780 -210 {lab=VP}
+N 740 -120 740 -180 {lab=VN}
+N 780 -90 780 -40 {lab=VR}
+N 340 -120 340 -180 {lab=VN}
+N 340 -180 500 -180 {lab=VN}
+N 500 -180 620 -180 {lab=VN}
+N 620 -180 740 -180 {lab=VN}
+N 740 -180 1100 -180 {lab=VN}
+C {lab_wire.sym} 470 -180 0 0 {name=l9 lab=VN}
+N 420 -210 540 -210 {lab=VP}
+N 540 -210 660 -210 {lab=VP}
+N 660 -210 780 -210 {lab=VP}
+N 780 -210 860 -210 {lab=VP}
+N 860 -210 980 -210 {lab=VP}
+N 420 -40 480 -40 {lab=VR}
+N 480 -40 540 -40 {lab=VR}
+N 540 -40 660 -40 {lab=VR}
+N 660 -40 780 -40 {lab=VR}
+C {lab_wire.sym} 620 -40 0 0 {name=l10 lab=VR}
+T {Four units, L = 16 um lowers
+Vth and flattens its drift
+over temperature} 640 10 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 480 20 0 0 {name=R1 w=2u l=9.5u b=0 body=VSS}
+N 480 -40 480 -10 {lab=VR}
+N 480 50 480 120 {lab=VSS}
+T {About 1.3 kohm,
+sets IREF} 350 30 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 860 -300 0 0 {name=RB w=0.5u l=96u b=9 body=VSS}
+N 860 -440 860 -330 {lab=VDD}
+N 860 -270 860 -210 {lab=VP}
+T {About 500 kohm, drains MN2 leakage
+so the loop can rest at zero current} 650 -330 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 980 -300 2 0 {name=C1 w=30u l=30u}
+N 980 -440 980 -330 {lab=VDD}
+N 980 -270 980 -210 {lab=VP}
+T {1.35 pF, holds the mirror
+off while VDD ramps} 1000 -405 0 0 0.2 0.2 {layer=8}
+
+T {OUTPUT SINK} 1060 -560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -120 0 0 {name=MN3 w=50u l=4u ng=4}
+N 1100 -180 1100 -120 {lab=VN}
+N 1140 -120 1140 -90 {lab=VSS}
+N 1140 -90 1140 120 {lab=VSS}
+N 1140 -150 1140 -220 {lab=IREF}
+N 1140 -220 1240 -220 {lab=IREF}
+T {Copy of MN1} 1200 -60 0 0 0.2 0.2 {layer=8}

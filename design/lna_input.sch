@@ -4,254 +4,427 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by design/schematics.py from design/src/lna_input.dev. Edit that file, not this one.} 0 -120 0 0 0.3 0.3 {}
-C {ipin.sym} 0 -60 0 0 {name=p1 lab=RFIN}
-C {iopin.sym} 140 -60 0 0 {name=p2 lab=SRC}
-C {opin.sym} 280 -60 0 0 {name=p3 lab=OUT}
-C {ipin.sym} 420 -60 0 0 {name=p4 lab=VG}
-C {ipin.sym} 560 -60 0 0 {name=p5 lab=VCAS}
-C {ipin.sym} 700 -60 0 0 {name=p6 lab=BAND}
-C {iopin.sym} 840 -60 0 0 {name=p7 lab=VDD}
-C {iopin.sym} 980 -60 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 40 80 0 0 {name=M1_1 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 60 50 0 1 {name=l16 lab=CASC}
-C {lab_pin.sym} 20 80 0 0 {name=l17 lab=RFIN}
-C {lab_pin.sym} 60 110 0 1 {name=l18 lab=SRC}
-C {lab_pin.sym} 60 80 0 1 {name=l19 lab=VSS}
-T {20 copies so the 40 ohm rgo of each falls to 2 ohm in parallel; 300 um at 4.6 mA holds the L2 real-part match} 80 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 80 0 0 {name=M1_2 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 420 50 0 1 {name=l22 lab=CASC}
-C {lab_pin.sym} 380 80 0 0 {name=l23 lab=RFIN}
-C {lab_pin.sym} 420 110 0 1 {name=l24 lab=SRC}
-C {lab_pin.sym} 420 80 0 1 {name=l25 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 760 80 0 0 {name=M1_3 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 780 50 0 1 {name=l27 lab=CASC}
-C {lab_pin.sym} 740 80 0 0 {name=l28 lab=RFIN}
-C {lab_pin.sym} 780 110 0 1 {name=l29 lab=SRC}
-C {lab_pin.sym} 780 80 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1120 80 0 0 {name=M1_4 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 1140 50 0 1 {name=l32 lab=CASC}
-C {lab_pin.sym} 1100 80 0 0 {name=l33 lab=RFIN}
-C {lab_pin.sym} 1140 110 0 1 {name=l34 lab=SRC}
-C {lab_pin.sym} 1140 80 0 1 {name=l35 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1480 80 0 0 {name=M1_5 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 1500 50 0 1 {name=l37 lab=CASC}
-C {lab_pin.sym} 1460 80 0 0 {name=l38 lab=RFIN}
-C {lab_pin.sym} 1500 110 0 1 {name=l39 lab=SRC}
-C {lab_pin.sym} 1500 80 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1840 80 0 0 {name=M1_6 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 1860 50 0 1 {name=l42 lab=CASC}
-C {lab_pin.sym} 1820 80 0 0 {name=l43 lab=RFIN}
-C {lab_pin.sym} 1860 110 0 1 {name=l44 lab=SRC}
-C {lab_pin.sym} 1860 80 0 1 {name=l45 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 40 280 0 0 {name=M1_7 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 60 250 0 1 {name=l47 lab=CASC}
-C {lab_pin.sym} 20 280 0 0 {name=l48 lab=RFIN}
-C {lab_pin.sym} 60 310 0 1 {name=l49 lab=SRC}
-C {lab_pin.sym} 60 280 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 280 0 0 {name=M1_8 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 420 250 0 1 {name=l52 lab=CASC}
-C {lab_pin.sym} 380 280 0 0 {name=l53 lab=RFIN}
-C {lab_pin.sym} 420 310 0 1 {name=l54 lab=SRC}
-C {lab_pin.sym} 420 280 0 1 {name=l55 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 760 280 0 0 {name=M1_9 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 780 250 0 1 {name=l57 lab=CASC}
-C {lab_pin.sym} 740 280 0 0 {name=l58 lab=RFIN}
-C {lab_pin.sym} 780 310 0 1 {name=l59 lab=SRC}
-C {lab_pin.sym} 780 280 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1120 280 0 0 {name=M1_10 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 1140 250 0 1 {name=l62 lab=CASC}
-C {lab_pin.sym} 1100 280 0 0 {name=l63 lab=RFIN}
-C {lab_pin.sym} 1140 310 0 1 {name=l64 lab=SRC}
-C {lab_pin.sym} 1140 280 0 1 {name=l65 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1480 280 0 0 {name=M1_11 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 1500 250 0 1 {name=l67 lab=CASC}
-C {lab_pin.sym} 1460 280 0 0 {name=l68 lab=RFIN}
-C {lab_pin.sym} 1500 310 0 1 {name=l69 lab=SRC}
-C {lab_pin.sym} 1500 280 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1840 280 0 0 {name=M1_12 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 1860 250 0 1 {name=l72 lab=CASC}
-C {lab_pin.sym} 1820 280 0 0 {name=l73 lab=RFIN}
-C {lab_pin.sym} 1860 310 0 1 {name=l74 lab=SRC}
-C {lab_pin.sym} 1860 280 0 1 {name=l75 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 40 480 0 0 {name=M1_13 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 60 450 0 1 {name=l77 lab=CASC}
-C {lab_pin.sym} 20 480 0 0 {name=l78 lab=RFIN}
-C {lab_pin.sym} 60 510 0 1 {name=l79 lab=SRC}
-C {lab_pin.sym} 60 480 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 480 0 0 {name=M1_14 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 420 450 0 1 {name=l82 lab=CASC}
-C {lab_pin.sym} 380 480 0 0 {name=l83 lab=RFIN}
-C {lab_pin.sym} 420 510 0 1 {name=l84 lab=SRC}
-C {lab_pin.sym} 420 480 0 1 {name=l85 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 760 480 0 0 {name=M1_15 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 780 450 0 1 {name=l87 lab=CASC}
-C {lab_pin.sym} 740 480 0 0 {name=l88 lab=RFIN}
-C {lab_pin.sym} 780 510 0 1 {name=l89 lab=SRC}
-C {lab_pin.sym} 780 480 0 1 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1120 480 0 0 {name=M1_16 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 1140 450 0 1 {name=l92 lab=CASC}
-C {lab_pin.sym} 1100 480 0 0 {name=l93 lab=RFIN}
-C {lab_pin.sym} 1140 510 0 1 {name=l94 lab=SRC}
-C {lab_pin.sym} 1140 480 0 1 {name=l95 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1480 480 0 0 {name=M1_17 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 1500 450 0 1 {name=l97 lab=CASC}
-C {lab_pin.sym} 1460 480 0 0 {name=l98 lab=RFIN}
-C {lab_pin.sym} 1500 510 0 1 {name=l99 lab=SRC}
-C {lab_pin.sym} 1500 480 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1840 480 0 0 {name=M1_18 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 1860 450 0 1 {name=l102 lab=CASC}
-C {lab_pin.sym} 1820 480 0 0 {name=l103 lab=RFIN}
-C {lab_pin.sym} 1860 510 0 1 {name=l104 lab=SRC}
-C {lab_pin.sym} 1860 480 0 1 {name=l105 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 40 680 0 0 {name=M1_19 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 60 650 0 1 {name=l107 lab=CASC}
-C {lab_pin.sym} 20 680 0 0 {name=l108 lab=RFIN}
-C {lab_pin.sym} 60 710 0 1 {name=l109 lab=SRC}
-C {lab_pin.sym} 60 680 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 680 0 0 {name=M1_20 w=15u l=0.13u ng=6 rfmode=1}
-C {lab_pin.sym} 420 650 0 1 {name=l112 lab=CASC}
-C {lab_pin.sym} 380 680 0 0 {name=l113 lab=RFIN}
-C {lab_pin.sym} 420 710 0 1 {name=l114 lab=SRC}
-C {lab_pin.sym} 420 680 0 1 {name=l115 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 680 0 0 {name=M2_1 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 780 650 0 1 {name=l117 lab=OUT}
-C {lab_pin.sym} 740 680 0 0 {name=l118 lab=VCAS}
-C {lab_pin.sym} 780 710 0 1 {name=l119 lab=CASC}
-C {lab_pin.sym} 780 680 0 1 {name=l120 lab=VSS}
-T {same unit as M1 so each pair shares diffusion} 800 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 680 0 0 {name=M2_2 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 1140 650 0 1 {name=l123 lab=OUT}
-C {lab_pin.sym} 1100 680 0 0 {name=l124 lab=VCAS}
-C {lab_pin.sym} 1140 710 0 1 {name=l125 lab=CASC}
-C {lab_pin.sym} 1140 680 0 1 {name=l126 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 680 0 0 {name=M2_3 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 1500 650 0 1 {name=l128 lab=OUT}
-C {lab_pin.sym} 1460 680 0 0 {name=l129 lab=VCAS}
-C {lab_pin.sym} 1500 710 0 1 {name=l130 lab=CASC}
-C {lab_pin.sym} 1500 680 0 1 {name=l131 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 680 0 0 {name=M2_4 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 1860 650 0 1 {name=l133 lab=OUT}
-C {lab_pin.sym} 1820 680 0 0 {name=l134 lab=VCAS}
-C {lab_pin.sym} 1860 710 0 1 {name=l135 lab=CASC}
-C {lab_pin.sym} 1860 680 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 880 0 0 {name=M2_5 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 60 850 0 1 {name=l138 lab=OUT}
-C {lab_pin.sym} 20 880 0 0 {name=l139 lab=VCAS}
-C {lab_pin.sym} 60 910 0 1 {name=l140 lab=CASC}
-C {lab_pin.sym} 60 880 0 1 {name=l141 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 880 0 0 {name=M2_6 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 420 850 0 1 {name=l143 lab=OUT}
-C {lab_pin.sym} 380 880 0 0 {name=l144 lab=VCAS}
-C {lab_pin.sym} 420 910 0 1 {name=l145 lab=CASC}
-C {lab_pin.sym} 420 880 0 1 {name=l146 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 880 0 0 {name=M2_7 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 780 850 0 1 {name=l148 lab=OUT}
-C {lab_pin.sym} 740 880 0 0 {name=l149 lab=VCAS}
-C {lab_pin.sym} 780 910 0 1 {name=l150 lab=CASC}
-C {lab_pin.sym} 780 880 0 1 {name=l151 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 880 0 0 {name=M2_8 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 1140 850 0 1 {name=l153 lab=OUT}
-C {lab_pin.sym} 1100 880 0 0 {name=l154 lab=VCAS}
-C {lab_pin.sym} 1140 910 0 1 {name=l155 lab=CASC}
-C {lab_pin.sym} 1140 880 0 1 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 880 0 0 {name=M2_9 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 1500 850 0 1 {name=l158 lab=OUT}
-C {lab_pin.sym} 1460 880 0 0 {name=l159 lab=VCAS}
-C {lab_pin.sym} 1500 910 0 1 {name=l160 lab=CASC}
-C {lab_pin.sym} 1500 880 0 1 {name=l161 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 880 0 0 {name=M2_10 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 1860 850 0 1 {name=l163 lab=OUT}
-C {lab_pin.sym} 1820 880 0 0 {name=l164 lab=VCAS}
-C {lab_pin.sym} 1860 910 0 1 {name=l165 lab=CASC}
-C {lab_pin.sym} 1860 880 0 1 {name=l166 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 1080 0 0 {name=M2_11 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 60 1050 0 1 {name=l168 lab=OUT}
-C {lab_pin.sym} 20 1080 0 0 {name=l169 lab=VCAS}
-C {lab_pin.sym} 60 1110 0 1 {name=l170 lab=CASC}
-C {lab_pin.sym} 60 1080 0 1 {name=l171 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1080 0 0 {name=M2_12 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 420 1050 0 1 {name=l173 lab=OUT}
-C {lab_pin.sym} 380 1080 0 0 {name=l174 lab=VCAS}
-C {lab_pin.sym} 420 1110 0 1 {name=l175 lab=CASC}
-C {lab_pin.sym} 420 1080 0 1 {name=l176 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1080 0 0 {name=M2_13 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 780 1050 0 1 {name=l178 lab=OUT}
-C {lab_pin.sym} 740 1080 0 0 {name=l179 lab=VCAS}
-C {lab_pin.sym} 780 1110 0 1 {name=l180 lab=CASC}
-C {lab_pin.sym} 780 1080 0 1 {name=l181 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1080 0 0 {name=M2_14 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 1140 1050 0 1 {name=l183 lab=OUT}
-C {lab_pin.sym} 1100 1080 0 0 {name=l184 lab=VCAS}
-C {lab_pin.sym} 1140 1110 0 1 {name=l185 lab=CASC}
-C {lab_pin.sym} 1140 1080 0 1 {name=l186 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1080 0 0 {name=M2_15 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 1500 1050 0 1 {name=l188 lab=OUT}
-C {lab_pin.sym} 1460 1080 0 0 {name=l189 lab=VCAS}
-C {lab_pin.sym} 1500 1110 0 1 {name=l190 lab=CASC}
-C {lab_pin.sym} 1500 1080 0 1 {name=l191 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 1080 0 0 {name=M2_16 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 1860 1050 0 1 {name=l193 lab=OUT}
-C {lab_pin.sym} 1820 1080 0 0 {name=l194 lab=VCAS}
-C {lab_pin.sym} 1860 1110 0 1 {name=l195 lab=CASC}
-C {lab_pin.sym} 1860 1080 0 1 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 1280 0 0 {name=M2_17 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 60 1250 0 1 {name=l198 lab=OUT}
-C {lab_pin.sym} 20 1280 0 0 {name=l199 lab=VCAS}
-C {lab_pin.sym} 60 1310 0 1 {name=l200 lab=CASC}
-C {lab_pin.sym} 60 1280 0 1 {name=l201 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1280 0 0 {name=M2_18 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 420 1250 0 1 {name=l203 lab=OUT}
-C {lab_pin.sym} 380 1280 0 0 {name=l204 lab=VCAS}
-C {lab_pin.sym} 420 1310 0 1 {name=l205 lab=CASC}
-C {lab_pin.sym} 420 1280 0 1 {name=l206 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1280 0 0 {name=M2_19 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 780 1250 0 1 {name=l208 lab=OUT}
-C {lab_pin.sym} 740 1280 0 0 {name=l209 lab=VCAS}
-C {lab_pin.sym} 780 1310 0 1 {name=l210 lab=CASC}
-C {lab_pin.sym} 780 1280 0 1 {name=l211 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1280 0 0 {name=M2_20 w=15u l=0.13u ng=6}
-C {lab_pin.sym} 1140 1250 0 1 {name=l213 lab=OUT}
-C {lab_pin.sym} 1100 1280 0 0 {name=l214 lab=VCAS}
-C {lab_pin.sym} 1140 1310 0 1 {name=l215 lab=CASC}
-C {lab_pin.sym} 1140 1280 0 1 {name=l216 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1480 1280 0 0 {name=RG w=0.5u l=38u b=0 body=VSS}
-C {lab_pin.sym} 1480 1250 0 0 {name=l218 lab=VG}
-C {lab_pin.sym} 1480 1310 0 0 {name=l219 lab=RFIN}
-T {20 kohm, quiet against 50 ohm and 1 us with a 47 pF board DC block} 1520 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1840 1280 0 0 {name=CCAS w=50u l=50u}
-C {lab_pin.sym} 1840 1250 0 0 {name=l222 lab=VCAS}
-C {lab_pin.sym} 1840 1310 0 0 {name=l223 lab=VSS}
-T {VCAS held at RF ground} 1880 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 1480 0 0 {name=CEXT w=5u l=5u}
-C {lab_pin.sym} 40 1450 0 0 {name=l226 lab=RFIN}
-C {lab_pin.sym} 40 1510 0 0 {name=l227 lab=SRC}
-T {fixed Cext, completes the L1 match with M1 at 2.5 mA} 80 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1480 0 0 {name=CSW w=17u l=17u}
-C {lab_pin.sym} 400 1450 0 0 {name=l230 lab=RFIN}
-C {lab_pin.sym} 400 1510 0 0 {name=l231 lab=XSW}
-T {switched Cext, added in L2} 440 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1480 0 0 {name=MSW w=160u l=0.13u ng=32}
-C {lab_pin.sym} 780 1450 0 1 {name=l234 lab=XSW}
-C {lab_pin.sym} 740 1480 0 0 {name=l235 lab=BANDB}
-C {lab_pin.sym} 780 1510 0 1 {name=l236 lab=SRC}
-C {lab_pin.sym} 780 1480 0 1 {name=l237 lab=VSS}
-T {Ron 6 ohm, well under 1/(50 w Csw) in L2} 800 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1480 0 0 {name=MPU w=0.5u l=2u ng=1}
-C {lab_pin.sym} 1140 1510 0 1 {name=l240 lab=XSW}
-C {lab_pin.sym} 1100 1480 0 0 {name=l241 lab=BANDB}
-C {lab_pin.sym} 1140 1450 0 1 {name=l242 lab=VDD}
-C {lab_pin.sym} 1140 1480 0 1 {name=l243 lab=VDD}
-T {weak pull-up keeps XSW near VDD in L1} 1160 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1480 0 0 {name=MNI w=1u l=0.13u ng=1}
-C {lab_pin.sym} 1500 1450 0 1 {name=l246 lab=BANDB}
-C {lab_pin.sym} 1460 1480 0 0 {name=l247 lab=BAND}
-C {lab_pin.sym} 1500 1510 0 1 {name=l248 lab=VSS}
-C {lab_pin.sym} 1500 1480 0 1 {name=l249 lab=VSS}
-T {local BAND inverter} 1520 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1480 0 0 {name=MPI w=2u l=0.13u ng=1}
-C {lab_pin.sym} 1860 1510 0 1 {name=l252 lab=BANDB}
-C {lab_pin.sym} 1820 1480 0 0 {name=l253 lab=BAND}
-C {lab_pin.sym} 1860 1450 0 1 {name=l254 lab=VDD}
-C {lab_pin.sym} 1860 1480 0 1 {name=l255 lab=VDD}
-T {local BAND inverter} 1880 1520 0 0 0.2 0.2 {}
+C {ipin.sym} 80 80 0 0 {name=p1 lab=RFIN}
+C {iopin.sym} 4960 120 0 0 {name=p2 lab=SRC}
+C {opin.sym} 4960 -240 0 0 {name=p3 lab=OUT}
+C {ipin.sym} 80 -20 0 0 {name=p4 lab=VG}
+C {ipin.sym} 80 -100 0 0 {name=p5 lab=VCAS}
+C {ipin.sym} 80 600 0 0 {name=p6 lab=BAND}
+C {iopin.sym} 80 480 0 1 {name=p7 lab=VDD}
+C {iopin.sym} 80 720 0 1 {name=p8 lab=VSS}
+T {INPUT PAIR} 960 -380 0 0 0.4 0.4 {}
+T {M2_1 to M2_20: same unit as M1, each pair shares its diffusion} 960 -310 0 0 0.2 0.2 {}
+T {M1_1 to M1_20: 20 units bring the 40 ohm rgo of one unit down to 2 ohm in parallel.
+300 um at 4.6 mA holds the real part of the L2 match.} 960 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -160 0 0 {name=M2_1 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 0 0 0 {name=M1_1 w=15u l=0.13u ng=6 rfmode=1}
+N 1020 -190 1020 -240 {lab=OUT}
+N 980 -160 980 -100 {lab=VCAS}
+N 1020 -130 1020 -60 {lab=CASC}
+N 1020 -60 1020 -30 {lab=CASC}
+N 980 0 980 80 {lab=RFIN}
+N 1020 30 1020 120 {lab=SRC}
+N 1020 -160 1090 -160 {lab=VSS}
+C {lab_pin.sym} 1090 -160 0 1 {name=l1 lab=VSS}
+N 1020 0 1090 0 {lab=VSS}
+C {lab_pin.sym} 1090 0 0 1 {name=l2 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -160 0 0 {name=M2_2 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 0 0 0 {name=M1_2 w=15u l=0.13u ng=6 rfmode=1}
+N 1220 -190 1220 -240 {lab=OUT}
+N 1180 -160 1180 -100 {lab=VCAS}
+N 1220 -130 1220 -60 {lab=CASC}
+N 1220 -60 1220 -30 {lab=CASC}
+N 1180 0 1180 80 {lab=RFIN}
+N 1220 30 1220 120 {lab=SRC}
+N 1220 -160 1290 -160 {lab=VSS}
+C {lab_pin.sym} 1290 -160 0 1 {name=l3 lab=VSS}
+N 1220 0 1290 0 {lab=VSS}
+C {lab_pin.sym} 1290 0 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -160 0 0 {name=M2_3 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1400 0 0 0 {name=M1_3 w=15u l=0.13u ng=6 rfmode=1}
+N 1420 -190 1420 -240 {lab=OUT}
+N 1380 -160 1380 -100 {lab=VCAS}
+N 1420 -130 1420 -60 {lab=CASC}
+N 1420 -60 1420 -30 {lab=CASC}
+N 1380 0 1380 80 {lab=RFIN}
+N 1420 30 1420 120 {lab=SRC}
+N 1420 -160 1490 -160 {lab=VSS}
+C {lab_pin.sym} 1490 -160 0 1 {name=l5 lab=VSS}
+N 1420 0 1490 0 {lab=VSS}
+C {lab_pin.sym} 1490 0 0 1 {name=l6 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -160 0 0 {name=M2_4 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 0 0 0 {name=M1_4 w=15u l=0.13u ng=6 rfmode=1}
+N 1620 -190 1620 -240 {lab=OUT}
+N 1580 -160 1580 -100 {lab=VCAS}
+N 1620 -130 1620 -60 {lab=CASC}
+N 1620 -60 1620 -30 {lab=CASC}
+N 1580 0 1580 80 {lab=RFIN}
+N 1620 30 1620 120 {lab=SRC}
+N 1620 -160 1690 -160 {lab=VSS}
+C {lab_pin.sym} 1690 -160 0 1 {name=l7 lab=VSS}
+N 1620 0 1690 0 {lab=VSS}
+C {lab_pin.sym} 1690 0 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -160 0 0 {name=M2_5 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1800 0 0 0 {name=M1_5 w=15u l=0.13u ng=6 rfmode=1}
+N 1820 -190 1820 -240 {lab=OUT}
+N 1780 -160 1780 -100 {lab=VCAS}
+N 1820 -130 1820 -60 {lab=CASC}
+N 1820 -60 1820 -30 {lab=CASC}
+N 1780 0 1780 80 {lab=RFIN}
+N 1820 30 1820 120 {lab=SRC}
+N 1820 -160 1890 -160 {lab=VSS}
+C {lab_pin.sym} 1890 -160 0 1 {name=l9 lab=VSS}
+N 1820 0 1890 0 {lab=VSS}
+C {lab_pin.sym} 1890 0 0 1 {name=l10 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -160 0 0 {name=M2_6 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 0 0 0 {name=M1_6 w=15u l=0.13u ng=6 rfmode=1}
+N 2020 -190 2020 -240 {lab=OUT}
+N 1980 -160 1980 -100 {lab=VCAS}
+N 2020 -130 2020 -60 {lab=CASC}
+N 2020 -60 2020 -30 {lab=CASC}
+N 1980 0 1980 80 {lab=RFIN}
+N 2020 30 2020 120 {lab=SRC}
+N 2020 -160 2090 -160 {lab=VSS}
+C {lab_pin.sym} 2090 -160 0 1 {name=l11 lab=VSS}
+N 2020 0 2090 0 {lab=VSS}
+C {lab_pin.sym} 2090 0 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -160 0 0 {name=M2_7 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 0 0 0 {name=M1_7 w=15u l=0.13u ng=6 rfmode=1}
+N 2220 -190 2220 -240 {lab=OUT}
+N 2180 -160 2180 -100 {lab=VCAS}
+N 2220 -130 2220 -60 {lab=CASC}
+N 2220 -60 2220 -30 {lab=CASC}
+N 2180 0 2180 80 {lab=RFIN}
+N 2220 30 2220 120 {lab=SRC}
+N 2220 -160 2290 -160 {lab=VSS}
+C {lab_pin.sym} 2290 -160 0 1 {name=l13 lab=VSS}
+N 2220 0 2290 0 {lab=VSS}
+C {lab_pin.sym} 2290 0 0 1 {name=l14 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -160 0 0 {name=M2_8 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 0 0 0 {name=M1_8 w=15u l=0.13u ng=6 rfmode=1}
+N 2420 -190 2420 -240 {lab=OUT}
+N 2380 -160 2380 -100 {lab=VCAS}
+N 2420 -130 2420 -60 {lab=CASC}
+N 2420 -60 2420 -30 {lab=CASC}
+N 2380 0 2380 80 {lab=RFIN}
+N 2420 30 2420 120 {lab=SRC}
+N 2420 -160 2490 -160 {lab=VSS}
+C {lab_pin.sym} 2490 -160 0 1 {name=l15 lab=VSS}
+N 2420 0 2490 0 {lab=VSS}
+C {lab_pin.sym} 2490 0 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -160 0 0 {name=M2_9 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2600 0 0 0 {name=M1_9 w=15u l=0.13u ng=6 rfmode=1}
+N 2620 -190 2620 -240 {lab=OUT}
+N 2580 -160 2580 -100 {lab=VCAS}
+N 2620 -130 2620 -60 {lab=CASC}
+N 2620 -60 2620 -30 {lab=CASC}
+N 2580 0 2580 80 {lab=RFIN}
+N 2620 30 2620 120 {lab=SRC}
+N 2620 -160 2690 -160 {lab=VSS}
+C {lab_pin.sym} 2690 -160 0 1 {name=l17 lab=VSS}
+N 2620 0 2690 0 {lab=VSS}
+C {lab_pin.sym} 2690 0 0 1 {name=l18 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -160 0 0 {name=M2_10 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 0 0 0 {name=M1_10 w=15u l=0.13u ng=6 rfmode=1}
+N 2820 -190 2820 -240 {lab=OUT}
+N 2780 -160 2780 -100 {lab=VCAS}
+N 2820 -130 2820 -60 {lab=CASC}
+N 2820 -60 2820 -30 {lab=CASC}
+N 2780 0 2780 80 {lab=RFIN}
+N 2820 30 2820 120 {lab=SRC}
+N 2820 -160 2890 -160 {lab=VSS}
+C {lab_pin.sym} 2890 -160 0 1 {name=l19 lab=VSS}
+N 2820 0 2890 0 {lab=VSS}
+C {lab_pin.sym} 2890 0 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -160 0 0 {name=M2_11 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3000 0 0 0 {name=M1_11 w=15u l=0.13u ng=6 rfmode=1}
+N 3020 -190 3020 -240 {lab=OUT}
+N 2980 -160 2980 -100 {lab=VCAS}
+N 3020 -130 3020 -60 {lab=CASC}
+N 3020 -60 3020 -30 {lab=CASC}
+N 2980 0 2980 80 {lab=RFIN}
+N 3020 30 3020 120 {lab=SRC}
+N 3020 -160 3090 -160 {lab=VSS}
+C {lab_pin.sym} 3090 -160 0 1 {name=l21 lab=VSS}
+N 3020 0 3090 0 {lab=VSS}
+C {lab_pin.sym} 3090 0 0 1 {name=l22 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -160 0 0 {name=M2_12 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3200 0 0 0 {name=M1_12 w=15u l=0.13u ng=6 rfmode=1}
+N 3220 -190 3220 -240 {lab=OUT}
+N 3180 -160 3180 -100 {lab=VCAS}
+N 3220 -130 3220 -60 {lab=CASC}
+N 3220 -60 3220 -30 {lab=CASC}
+N 3180 0 3180 80 {lab=RFIN}
+N 3220 30 3220 120 {lab=SRC}
+N 3220 -160 3290 -160 {lab=VSS}
+C {lab_pin.sym} 3290 -160 0 1 {name=l23 lab=VSS}
+N 3220 0 3290 0 {lab=VSS}
+C {lab_pin.sym} 3290 0 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -160 0 0 {name=M2_13 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3400 0 0 0 {name=M1_13 w=15u l=0.13u ng=6 rfmode=1}
+N 3420 -190 3420 -240 {lab=OUT}
+N 3380 -160 3380 -100 {lab=VCAS}
+N 3420 -130 3420 -60 {lab=CASC}
+N 3420 -60 3420 -30 {lab=CASC}
+N 3380 0 3380 80 {lab=RFIN}
+N 3420 30 3420 120 {lab=SRC}
+N 3420 -160 3490 -160 {lab=VSS}
+C {lab_pin.sym} 3490 -160 0 1 {name=l25 lab=VSS}
+N 3420 0 3490 0 {lab=VSS}
+C {lab_pin.sym} 3490 0 0 1 {name=l26 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -160 0 0 {name=M2_14 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3600 0 0 0 {name=M1_14 w=15u l=0.13u ng=6 rfmode=1}
+N 3620 -190 3620 -240 {lab=OUT}
+N 3580 -160 3580 -100 {lab=VCAS}
+N 3620 -130 3620 -60 {lab=CASC}
+N 3620 -60 3620 -30 {lab=CASC}
+N 3580 0 3580 80 {lab=RFIN}
+N 3620 30 3620 120 {lab=SRC}
+N 3620 -160 3690 -160 {lab=VSS}
+C {lab_pin.sym} 3690 -160 0 1 {name=l27 lab=VSS}
+N 3620 0 3690 0 {lab=VSS}
+C {lab_pin.sym} 3690 0 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -160 0 0 {name=M2_15 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3800 0 0 0 {name=M1_15 w=15u l=0.13u ng=6 rfmode=1}
+N 3820 -190 3820 -240 {lab=OUT}
+N 3780 -160 3780 -100 {lab=VCAS}
+N 3820 -130 3820 -60 {lab=CASC}
+N 3820 -60 3820 -30 {lab=CASC}
+N 3780 0 3780 80 {lab=RFIN}
+N 3820 30 3820 120 {lab=SRC}
+N 3820 -160 3890 -160 {lab=VSS}
+C {lab_pin.sym} 3890 -160 0 1 {name=l29 lab=VSS}
+N 3820 0 3890 0 {lab=VSS}
+C {lab_pin.sym} 3890 0 0 1 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -160 0 0 {name=M2_16 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4000 0 0 0 {name=M1_16 w=15u l=0.13u ng=6 rfmode=1}
+N 4020 -190 4020 -240 {lab=OUT}
+N 3980 -160 3980 -100 {lab=VCAS}
+N 4020 -130 4020 -60 {lab=CASC}
+N 4020 -60 4020 -30 {lab=CASC}
+N 3980 0 3980 80 {lab=RFIN}
+N 4020 30 4020 120 {lab=SRC}
+N 4020 -160 4090 -160 {lab=VSS}
+C {lab_pin.sym} 4090 -160 0 1 {name=l31 lab=VSS}
+N 4020 0 4090 0 {lab=VSS}
+C {lab_pin.sym} 4090 0 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -160 0 0 {name=M2_17 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4200 0 0 0 {name=M1_17 w=15u l=0.13u ng=6 rfmode=1}
+N 4220 -190 4220 -240 {lab=OUT}
+N 4180 -160 4180 -100 {lab=VCAS}
+N 4220 -130 4220 -60 {lab=CASC}
+N 4220 -60 4220 -30 {lab=CASC}
+N 4180 0 4180 80 {lab=RFIN}
+N 4220 30 4220 120 {lab=SRC}
+N 4220 -160 4290 -160 {lab=VSS}
+C {lab_pin.sym} 4290 -160 0 1 {name=l33 lab=VSS}
+N 4220 0 4290 0 {lab=VSS}
+C {lab_pin.sym} 4290 0 0 1 {name=l34 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -160 0 0 {name=M2_18 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4400 0 0 0 {name=M1_18 w=15u l=0.13u ng=6 rfmode=1}
+N 4420 -190 4420 -240 {lab=OUT}
+N 4380 -160 4380 -100 {lab=VCAS}
+N 4420 -130 4420 -60 {lab=CASC}
+N 4420 -60 4420 -30 {lab=CASC}
+N 4380 0 4380 80 {lab=RFIN}
+N 4420 30 4420 120 {lab=SRC}
+N 4420 -160 4490 -160 {lab=VSS}
+C {lab_pin.sym} 4490 -160 0 1 {name=l35 lab=VSS}
+N 4420 0 4490 0 {lab=VSS}
+C {lab_pin.sym} 4490 0 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -160 0 0 {name=M2_19 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4600 0 0 0 {name=M1_19 w=15u l=0.13u ng=6 rfmode=1}
+N 4620 -190 4620 -240 {lab=OUT}
+N 4580 -160 4580 -100 {lab=VCAS}
+N 4620 -130 4620 -60 {lab=CASC}
+N 4620 -60 4620 -30 {lab=CASC}
+N 4580 0 4580 80 {lab=RFIN}
+N 4620 30 4620 120 {lab=SRC}
+N 4620 -160 4690 -160 {lab=VSS}
+C {lab_pin.sym} 4690 -160 0 1 {name=l37 lab=VSS}
+N 4620 0 4690 0 {lab=VSS}
+C {lab_pin.sym} 4690 0 0 1 {name=l38 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -160 0 0 {name=M2_20 w=15u l=0.13u ng=6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4800 0 0 0 {name=M1_20 w=15u l=0.13u ng=6 rfmode=1}
+N 4820 -190 4820 -240 {lab=OUT}
+N 4780 -160 4780 -100 {lab=VCAS}
+N 4820 -130 4820 -60 {lab=CASC}
+N 4820 -60 4820 -30 {lab=CASC}
+N 4780 0 4780 80 {lab=RFIN}
+N 4820 30 4820 120 {lab=SRC}
+N 4820 -160 4890 -160 {lab=VSS}
+C {lab_pin.sym} 4890 -160 0 1 {name=l39 lab=VSS}
+N 4820 0 4890 0 {lab=VSS}
+C {lab_pin.sym} 4890 0 0 1 {name=l40 lab=VSS}
+N 1020 -240 1220 -240 {lab=OUT}
+N 1220 -240 1420 -240 {lab=OUT}
+N 1420 -240 1620 -240 {lab=OUT}
+N 1620 -240 1820 -240 {lab=OUT}
+N 1820 -240 2020 -240 {lab=OUT}
+N 2020 -240 2220 -240 {lab=OUT}
+N 2220 -240 2420 -240 {lab=OUT}
+N 2420 -240 2620 -240 {lab=OUT}
+N 2620 -240 2820 -240 {lab=OUT}
+N 2820 -240 3020 -240 {lab=OUT}
+N 3020 -240 3220 -240 {lab=OUT}
+N 3220 -240 3420 -240 {lab=OUT}
+N 3420 -240 3620 -240 {lab=OUT}
+N 3620 -240 3820 -240 {lab=OUT}
+N 3820 -240 4020 -240 {lab=OUT}
+N 4020 -240 4220 -240 {lab=OUT}
+N 4220 -240 4420 -240 {lab=OUT}
+N 4420 -240 4620 -240 {lab=OUT}
+N 4620 -240 4820 -240 {lab=OUT}
+N 4820 -240 4960 -240 {lab=OUT}
+N 1020 -60 1220 -60 {lab=CASC}
+N 1220 -60 1420 -60 {lab=CASC}
+N 1420 -60 1620 -60 {lab=CASC}
+N 1620 -60 1820 -60 {lab=CASC}
+N 1820 -60 2020 -60 {lab=CASC}
+N 2020 -60 2220 -60 {lab=CASC}
+N 2220 -60 2420 -60 {lab=CASC}
+N 2420 -60 2620 -60 {lab=CASC}
+N 2620 -60 2820 -60 {lab=CASC}
+N 2820 -60 3020 -60 {lab=CASC}
+N 3020 -60 3220 -60 {lab=CASC}
+N 3220 -60 3420 -60 {lab=CASC}
+N 3420 -60 3620 -60 {lab=CASC}
+N 3620 -60 3820 -60 {lab=CASC}
+N 3820 -60 4020 -60 {lab=CASC}
+N 4020 -60 4220 -60 {lab=CASC}
+N 4220 -60 4420 -60 {lab=CASC}
+N 4420 -60 4620 -60 {lab=CASC}
+N 4620 -60 4820 -60 {lab=CASC}
+C {lab_wire.sym} 1100 -60 0 0 {name=l41 lab=CASC}
+N 80 -100 860 -100 {lab=VCAS}
+N 860 -100 980 -100 {lab=VCAS}
+N 980 -100 1180 -100 {lab=VCAS}
+N 1180 -100 1380 -100 {lab=VCAS}
+N 1380 -100 1580 -100 {lab=VCAS}
+N 1580 -100 1780 -100 {lab=VCAS}
+N 1780 -100 1980 -100 {lab=VCAS}
+N 1980 -100 2180 -100 {lab=VCAS}
+N 2180 -100 2380 -100 {lab=VCAS}
+N 2380 -100 2580 -100 {lab=VCAS}
+N 2580 -100 2780 -100 {lab=VCAS}
+N 2780 -100 2980 -100 {lab=VCAS}
+N 2980 -100 3180 -100 {lab=VCAS}
+N 3180 -100 3380 -100 {lab=VCAS}
+N 3380 -100 3580 -100 {lab=VCAS}
+N 3580 -100 3780 -100 {lab=VCAS}
+N 3780 -100 3980 -100 {lab=VCAS}
+N 3980 -100 4180 -100 {lab=VCAS}
+N 4180 -100 4380 -100 {lab=VCAS}
+N 4380 -100 4580 -100 {lab=VCAS}
+N 4580 -100 4780 -100 {lab=VCAS}
+N 80 80 480 80 {lab=RFIN}
+N 480 80 700 80 {lab=RFIN}
+N 700 80 760 80 {lab=RFIN}
+N 760 80 980 80 {lab=RFIN}
+N 980 80 1180 80 {lab=RFIN}
+N 1180 80 1380 80 {lab=RFIN}
+N 1380 80 1580 80 {lab=RFIN}
+N 1580 80 1780 80 {lab=RFIN}
+N 1780 80 1980 80 {lab=RFIN}
+N 1980 80 2180 80 {lab=RFIN}
+N 2180 80 2380 80 {lab=RFIN}
+N 2380 80 2580 80 {lab=RFIN}
+N 2580 80 2780 80 {lab=RFIN}
+N 2780 80 2980 80 {lab=RFIN}
+N 2980 80 3180 80 {lab=RFIN}
+N 3180 80 3380 80 {lab=RFIN}
+N 3380 80 3580 80 {lab=RFIN}
+N 3580 80 3780 80 {lab=RFIN}
+N 3780 80 3980 80 {lab=RFIN}
+N 3980 80 4180 80 {lab=RFIN}
+N 4180 80 4380 80 {lab=RFIN}
+N 4380 80 4580 80 {lab=RFIN}
+N 4580 80 4780 80 {lab=RFIN}
+N 900 120 1020 120 {lab=SRC}
+N 1020 120 1220 120 {lab=SRC}
+N 1220 120 1420 120 {lab=SRC}
+N 1420 120 1620 120 {lab=SRC}
+N 1620 120 1820 120 {lab=SRC}
+N 1820 120 2020 120 {lab=SRC}
+N 2020 120 2220 120 {lab=SRC}
+N 2220 120 2420 120 {lab=SRC}
+N 2420 120 2620 120 {lab=SRC}
+N 2620 120 2820 120 {lab=SRC}
+N 2820 120 3020 120 {lab=SRC}
+N 3020 120 3220 120 {lab=SRC}
+N 3220 120 3420 120 {lab=SRC}
+N 3420 120 3620 120 {lab=SRC}
+N 3620 120 3820 120 {lab=SRC}
+N 3820 120 4020 120 {lab=SRC}
+N 4020 120 4220 120 {lab=SRC}
+N 4220 120 4420 120 {lab=SRC}
+N 4420 120 4620 120 {lab=SRC}
+N 4620 120 4820 120 {lab=SRC}
+N 4820 120 4960 120 {lab=SRC}
+T {GATE BIAS} 300 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 860 -70 0 0 {name=CCAS w=50u l=50u}
+N 860 -40 860 -20 {lab=VSS}
+C {lab_pin.sym} 860 -20 0 1 {name=l42 lab=VSS}
+T {CCAS holds VCAS at RF ground} 600 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 10 0 0 {name=RG w=0.5u l=38u b=0 body=VSS}
+N 80 -20 700 -20 {lab=VG}
+N 700 40 700 80 {lab=RFIN}
+T {RG: 20 kohm is quiet next to 50 ohm and
+gives 1 us with the 47 pF board DC block} 340 10 0 0 0.2 0.2 {}
+T {CEXT BANK} 300 100 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 760 180 0 0 {name=CEXT w=5u l=5u}
+C {sg13g2_pr/cap_cmim.sym} 480 180 0 0 {name=CSW w=17u l=17u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 280 0 0 {name=MSW w=160u l=0.13u ng=32}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 190 0 0 {name=MPU w=0.5u l=2u ng=1}
+N 760 80 760 150 {lab=RFIN}
+N 480 80 480 150 {lab=RFIN}
+N 480 210 480 230 {lab=XSW}
+N 480 230 480 250 {lab=XSW}
+N 240 220 240 230 {lab=XSW}
+N 240 230 480 230 {lab=XSW}
+C {lab_wire.sym} 420 230 0 0 {name=l43 lab=XSW}
+N 760 210 760 400 {lab=SRC}
+N 480 310 480 400 {lab=SRC}
+N 480 400 760 400 {lab=SRC}
+N 760 400 900 400 {lab=SRC}
+N 900 400 900 120 {lab=SRC}
+N 440 280 420 280 {lab=BANDB}
+C {lab_pin.sym} 420 280 0 0 {name=l44 lab=BANDB}
+N 480 280 550 280 {lab=VSS}
+C {lab_pin.sym} 550 280 0 1 {name=l45 lab=VSS}
+N 240 160 240 130 {lab=VDD}
+C {lab_pin.sym} 240 130 0 0 {name=l46 lab=VDD}
+N 240 190 310 190 {lab=VDD}
+C {lab_pin.sym} 310 190 0 1 {name=l47 lab=VDD}
+N 200 190 180 190 {lab=BANDB}
+C {lab_pin.sym} 180 190 0 0 {name=l48 lab=BANDB}
+T {MPU: weak pull-up keeps
+XSW near VDD in L1} 100 260 0 0 0.2 0.2 {}
+T {CSW: switched Cext, added in L2
+MSW: Ron 6 ohm, well under
+1/(50 w Csw) in L2} 420 420 0 0 0.2 0.2 {}
+T {CEXT: fixed Cext, completes the
+L1 match with M1 at 2.5 mA} 700 420 0 0 0.2 0.2 {}
+T {BAND INVERTER} 80 420 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=MPI w=2u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 0 {name=MNI w=1u l=0.13u ng=1}
+N 220 570 220 600 {lab=BANDB}
+N 220 600 220 630 {lab=BANDB}
+N 220 600 320 600 {lab=BANDB}
+C {lab_pin.sym} 320 600 0 1 {name=l49 lab=BANDB}
+N 180 540 150 540 {lab=BAND}
+N 150 540 150 600 {lab=BAND}
+N 150 600 150 660 {lab=BAND}
+N 150 660 180 660 {lab=BAND}
+N 80 600 150 600 {lab=BAND}
+N 80 480 220 480 {lab=VDD}
+N 220 480 280 480 {lab=VDD}
+N 220 510 220 480 {lab=VDD}
+N 220 540 280 540 {lab=VDD}
+N 280 540 280 480 {lab=VDD}
+N 80 720 220 720 {lab=VSS}
+N 220 720 280 720 {lab=VSS}
+N 220 690 220 720 {lab=VSS}
+N 220 660 280 660 {lab=VSS}
+N 280 660 280 720 {lab=VSS}
+T {Local BAND inverter} 320 640 0 0 0.2 0.2 {}

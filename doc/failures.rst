@@ -104,3 +104,54 @@ IIP3 with a coarser time step
 The iip3 bench on the extracted core did not finish in 10 minutes at 10 ps. At 20 ps the schematic's L1 IIP3 moved
 from -6.9 to -12.7 dBm (``signoff sim`` of iip3 at tt on the schematic with both steps, 2026-12-24), so the bench keeps
 10 ps and is given 30 minutes.
+
+A tanh that the L1 input stage could not follow
+-----------------------------------------------
+
+The model's first large-signal run swept RFIN with OUT held at the supply. In L2 the odd part of the drain current
+bent over and a tanh fitted it with a saturation voltage of 0.43 V. In L1, where M1 runs at 2.5 mA close to square
+law, the odd part grew faster than linear over the whole ±0.2 V sweep, and the fit ran to the edge of its grid at
+10 V (``signoff sim signoff/klaro_lna.toml model --corner tt``, 2026-12-24). The amplifier compresses mainly where
+OUT swings into the cascode's knee, which that fixture held still. The run now feeds OUT through the tank's
+resistance at resonance (rout beside the tank inductor's loss) from a supply raised by the idle current times that
+resistance, so OUT idles at VDD and swings on the tank's load line. The sweep then bends in both bands, and the tanh
+takes its saturation voltage from it and its current scale from the small-signal gm.
+
+Record decks that wrote one file
+--------------------------------
+
+In an ngspice ``foreach`` loop, ``wrdata compression_l2_$level.dat`` reads ``$level.dat`` as one variable name, so
+the first records run stopped on "level.dat: no such variable". The loop variable is now written ``{$level}``.
+
+Netlists written beside the checkout
+------------------------------------
+
+The kit's xschemrc sets xschem's netlist folder to ``simulations/`` under the working folder. A netlist or picture
+run without ``-o`` therefore writes there. The Makefile always passes ``-o build/netlist``.
+
+Planted fault: R1 of bias_ref at half its width
+-----------------------------------------------
+
+tests/faults/ref_resistor.patch draws R1 1 µm wide in place of 2 µm. R1 sets the beta multiplier's current, so the
+reference and the bias of M1 in both bands fall. We ran the patched copy by hand (``signoff sim
+signoff/klaro_lna.toml model --corner tt`` and ``ac --corner ss_hot,tt``, 2026-12-24, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - as designed
+     - with the fault
+   * - model peak gain, L2 / L1 (dB)
+     - 22.07 / 21.35
+     - 19.74 / 18.90
+   * - model peak frequency, L2 / L1 (MHz)
+     - 1228.3 / 1578.6
+     - 1231.6 / 1587.9
+   * - model against transistors, L2 / L1 (dB)
+     - 0.005 / 0.009
+     - 0.013 / 0.033
+
+The model refits from the faulty netlist, so its rows stay met while its own peak gain falls by 2.3 dB (L2) and
+2.5 dB (L1). The ac bench does catch it: L2 gain reads 17.58 dB at ss_hot against the 18 dB minimum, and L2 S11 at
+tt reads -9.69 dB against -10 dB. The [[fault]] entry expects gain_l2 to fail.

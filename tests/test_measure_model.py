@@ -1,0 +1,173 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
+
+import model  # noqa: E402
+from table import MeasureError  # noqa: E402
+
+CENTRE = 1.2276e9
+BOND_WIRE = (0.9e-9, 30.0)
+TRUTH = {"rin": 36.0, "cin": 1.0e-12, "gm": 45e-3, "rout": 1250.0, "cout": 4.4e-12, "vn": 3.0e-10}
+SATURATION = 0.12  # V
+IDLE = 4.8e-3  # A
+
+
+def write(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_records(folder, truth, band="l2", transfer_scale=1.0):
+    """The four small-signal records that the block runs write, made from a known series RC and tank."""
+    frequencies = CENTRE + np.array([-1e6, 0.0, 1e6])
+    inductance, quality = BOND_WIRE
+    inputs, outputs, noises = [], [], []
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        loss = 2 * math.pi * CENTRE * inductance / quality
+        impedance = truth["rin"] + loss + 1j * omega * inductance + 1 / (1j * omega * truth["cin"])
+        transfer = transfer_scale * truth["gm"] / (impedance * 1j * omega * truth["cin"])
+        admittance = 1 / truth["rout"] + 1j * omega * truth["cout"]
+        inputs.append([frequency, impedance.real, impedance.imag, transfer.real, transfer.imag])
+        outputs.append([frequency, admittance.real, admittance.imag])
+        noises.append([frequency, truth["vn"]])
+    write(folder / f"input_{band}.dat", ["frequency", "zin_re", "zin_im", "gm_re", "gm_im"], inputs)
+    write(folder / f"output_{band}.dat", ["frequency", "yout_re", "yout_im"], outputs)
+    write(folder / f"noise_{band}.dat", ["frequency", "inoise"], noises)
+
+
+def write_sweep(folder, band="l2", saturation=SATURATION, slope=40e-3):
+    """A large-signal sweep about a bias of 0.6 V, with an even-order term that the odd part must drop."""
+    sweep = 0.6 + np.linspace(-0.2, 0.2, 81)
+    delta = sweep - 0.6
+    current = 5e-3 + slope * saturation * np.tanh(delta / saturation) + 0.05 * delta ** 2
+    write(folder / f"tanh_{band}.dat", ["v-sweep", "iout", "supply", "out"],
+          [[v, i, IDLE, 1.2] for v, i in zip(sweep, current)])
+
+
+def recovered(fitted, truth, tolerance=0.01):
+    return all(abs(fitted[name] / truth[name] - 1) <= tolerance for name in truth)
+
+
+# KNOWN ANSWERS
+
+def test_known_series_rc_tank_and_transconductance_are_recovered(tmp_path):
+    write_records(tmp_path, TRUTH)
+    fitted = model.fit_small_signal(tmp_path, "l2", CENTRE, BOND_WIRE)
+    assert recovered(fitted, TRUTH)
+
+
+def test_saturation_and_idle_current_are_recovered(tmp_path):
+    write_sweep(tmp_path)
+    params = dict(TRUTH)
+    model.fit_large_signal(tmp_path, "l2", params)
+    assert params["isat"] == pytest.approx(TRUTH["gm"] * SATURATION, rel=0.01)
+    assert params["idd"] == pytest.approx(IDLE, rel=1e-6)
+
+
+def test_a_factor_of_two_in_the_transconductance_is_caught(tmp_path):
+    write_records(tmp_path, TRUTH, transfer_scale=2.0)
+    fitted = model.fit_small_signal(tmp_path, "l2", CENTRE, BOND_WIRE)
+    assert fitted["gm"] == pytest.approx(2 * TRUTH["gm"], rel=0.01)
+    assert not recovered(fitted, TRUTH)
+
+
+def test_a_factor_of_two_in_the_tank_is_caught(tmp_path):
+    write_records(tmp_path, dict(TRUTH, cout=2 * TRUTH["cout"]))
+    assert not recovered(model.fit_small_signal(tmp_path, "l2", CENTRE, BOND_WIRE), TRUTH)
+
+
+def test_tank_load_is_rout_beside_the_inductor_loss():
+    load = model.tank_load({"rout": 1000.0}, CENTRE, (3.8e-9, 8.0))
+    parallel = 2 * math.pi * CENTRE * 3.8e-9 * 8.0
+    assert load == pytest.approx(1000.0 * parallel / (1000.0 + parallel))
+
+
+def test_linear_sweep_is_refused(tmp_path):
+    write_sweep(tmp_path, saturation=1e3)
+    with pytest.raises(MeasureError, match="grid edge"):
+        model.fit_large_signal(tmp_path, "l2", dict(TRUTH))
+
+
+# BROKEN RECORDS
+
+@pytest.mark.parametrize("record", ["input", "output", "noise"])
+def test_missing_block_record_fails(tmp_path, record):
+    write_records(tmp_path, TRUTH)
+    (tmp_path / f"{record}_l2.dat").unlink()
+    with pytest.raises(MeasureError, match="not found"):
+        model.fit_small_signal(tmp_path, "l2", CENTRE, BOND_WIRE)
+
+
+def test_garbled_block_record_fails(tmp_path):
+    write_records(tmp_path, TRUTH)
+    path = tmp_path / "input_l2.dat"
+    path.write_text(path.read_text().replace("e+01", "e+0x", 1))
+    with pytest.raises(MeasureError, match="not numeric"):
+        model.fit_small_signal(tmp_path, "l2", CENTRE, BOND_WIRE)
+
+
+def test_record_beside_the_centre_fails(tmp_path):
+    write_records(tmp_path, TRUTH)
+    with pytest.raises(MeasureError, match="needs"):
+        model.fit_small_signal(tmp_path, "l2", 1.3e9, BOND_WIRE)
+
+
+def test_off_centre_sweep_fails(tmp_path):
+    write_sweep(tmp_path)
+    path = tmp_path / "tanh_l2.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="not centred"):
+        model.fit_large_signal(tmp_path, "l2", dict(TRUTH))
+
+
+def test_fit_file_holds_every_parameter_of_both_bands(tmp_path):
+    params = dict(TRUTH, isat=5e-3, idd=4e-3)
+    model.write_fit(tmp_path / "fit.spice", {"l2": params, "l1": params})
+    line = (tmp_path / "fit.spice").read_text().splitlines()[-1]
+    written = set(re.findall(r"(\w+)=", line))
+    declared = set(re.findall(r"parameter real (\w+)_l[12] ", (ROOT / "model" / "klaro_lna.va").read_text()))
+    assert written == {f"{name}_{band}" for name in declared for band in ("l2", "l1")}
+
+
+# INCLUDE ORDER
+
+def run_core(tmp_path, includes):
+    (tmp_path / "schematic.spice").write_text(".subckt lna_core a b\nR1 a b 1k\n.ends lna_core\n")
+    (tmp_path / "cells.spice").write_text(".subckt lna_core a b\nR1 a b 2k\n.ends lna_core\n")
+    deck = tmp_path / "deck.sp"
+    lines = ["* include order"] + [f".include {name}" for name in includes]
+    deck.write_text("\n".join(lines + ["V1 a 0 1", "X1 a 0 lna_core", ".control", "op", ".endc", ".end"]) + "\n")
+    model.simulate(deck, tmp_path)
+
+
+def test_netlist_alone_runs(tmp_path):
+    run_core(tmp_path, ["cells.spice"])
+
+
+def test_planted_wrong_include_order_fails(tmp_path):
+    with pytest.raises(MeasureError, match="redefinition of .subckt"):
+        run_core(tmp_path, ["schematic.spice", "cells.spice"])
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* broken\nV1 a 0 1\nX1 a 0 missing_cell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(MeasureError):
+        model.simulate(deck, tmp_path)
+
+
+def test_model_decks_take_the_netlist_first():
+    for deck in sorted((ROOT / "benches" / "model").glob("*.sp")):
+        includes = re.findall(r"(?im)^\.include\s+(\S+)", deck.read_text())
+        if "design/klaro_lna.spice" in includes:
+            assert includes.index("cells.spice") < includes.index("design/klaro_lna.spice"), deck.name
+    assert not re.search(r"(?im)^\.(include|lib)\b", (ROOT / "design" / "klaro_lna.spice").read_text())

@@ -113,8 +113,9 @@ with small ngspice and KLayout trials. The numbers follow the review.
        first and only warns.
      - serious
      - klaro_lna.spice includes no file, and the model command fails on any "redefinition of .subckt".
-     - klaro_lna.spice includes no file now. The model command and its planted wrong include order come with the
-       model, an open item.
+     - klaro_lna.spice includes no file. The model bench's decks include $SIGNOFF_NETLIST before it, and the model
+       command fails on any ngspice error or "redefinition of .subckt" in a log. Its tests plant the wrong include
+       order in a small deck and expect the failure, and check the include order of every model deck.
    * - 11
      - signoff gives each extracted M1 finger the RF model, so the 40 Ω term is shared among all fingers and the
        extracted NF is optimistic.
@@ -145,4 +146,6 @@ with small ngspice and KLayout trials. The numbers follow the review.
      - minor
      - The model bench prints the model's own peak gain and frequency, and the fault fails a row the refit cannot
        follow.
-     - Comes with the model, an open item.
+     - The fault ref_resistor (R1 of bias_ref at half its width) moves the model's own peak gain by -2.3 dB (L2)
+       and -2.5 dB (L1) at tt while gain_err stays under 0.04 dB, and fails gain_l2 at ss_hot (17.58 dB) in every
+       sign-off run. doc/failures.rst has the record.

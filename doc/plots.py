@@ -86,6 +86,10 @@ def linearity_plots(summary):
             points = entry["compression"]
             single.plot([point["input_dbm"] for point in points], [point["output_dbv"] for point in points],
                         STYLES[corner], color=COLOURS[band], linewidth=1, label=f"{band.upper()} model {corner}")
+            if "transistors_compression" in entry:
+                points = entry["transistors_compression"]
+                single.plot([point["input_dbm"] for point in points], [point["output_dbv"] for point in points], "o",
+                            color=COLOURS[band], markersize=3, label=f"{band.upper()} transistors {corner}")
     single.set(xlabel="input power (dBm)", ylabel="output tone (dBV)", title="one tone")
     single.grid(True, linewidth=0.3)
     single.legend(fontsize=5)

@@ -20,8 +20,8 @@ LOG_ERRORS = re.compile(
     r"no such (vector|command)")
 
 # TANH FIT
-SWING = 0.2  # V either side of the bias that the tanh is fitted over
-SATURATION_GRID = np.geomspace(0.01, 10.0, 601)  # candidate saturation voltages isat/gm, V
+ANGLES = 512  # points of one drive period in the describing function
+COMPRESSION = 10 ** (-1 / 20)  # 1 dB
 
 
 def simulate(deck, folder):
@@ -58,31 +58,33 @@ def complex_at(table, centre, real, imag):
     return complex(table.at(centre, table[real]), table.at(centre, table[imag]))
 
 
+def describing(delta, current, amplitudes):
+    """Large-signal transconductance: the fundamental of the current for a cosine drive of each amplitude."""
+    angle = 2 * np.pi * np.arange(ANGLES) / ANGLES
+    return np.array([2 * np.mean(np.interp(amplitude * np.cos(angle), delta, current) * np.cos(angle)) / amplitude
+                     for amplitude in amplitudes])
+
+
+def first_drop(amplitudes, transconductance):
+    """The drive amplitude at which the large-signal transconductance has fallen 1 dB below its small-signal value."""
+    ratio = transconductance / transconductance[0]
+    below = np.nonzero(ratio <= COMPRESSION)[0]
+    if not len(below):
+        return None
+    index = below[0]
+    return float(np.interp(COMPRESSION, ratio[[index, index - 1]], amplitudes[[index, index - 1]]))
+
+
 def fit_saturation(delta, current):
-    """Saturation voltage and slope of the odd part of a transfer curve, by least squares.
-
-    For each candidate v the best slope g of g v tanh(x / v) is linear, so only v is searched: over the
-    grid, then by a parabola through the best point and its neighbours in log v.
-    """
-    odd = (current - current[::-1]) / 2
-
-    def fit(saturation):
-        shape = saturation * np.tanh(delta / saturation)
-        slope = float(shape @ odd / (shape @ shape))
-        return float(np.sum((odd - slope * shape) ** 2)), slope
-
-    errors = np.array([fit(saturation)[0] for saturation in SATURATION_GRID])
-    best = int(np.argmin(errors))
-    if best in (0, len(errors) - 1):
-        raise MeasureError(f"the tanh fit ends on its grid edge ({SATURATION_GRID[best]:.3g} V)")
-    left, middle, right = errors[best - 1:best + 2]
-    step = np.log(SATURATION_GRID[1] / SATURATION_GRID[0])
-    offset = 0.5 * (left - right) / (left - 2 * middle + right)
-    saturation = float(SATURATION_GRID[best] * np.exp(offset * step))
-    _, slope = fit(saturation)
-    if slope <= 0:
-        raise MeasureError(f"the tanh fit has slope {slope:.3g} S")
-    return saturation, slope
+    """Saturation voltage isat/gm of the tanh whose large-signal transconductance falls 1 dB at the same drive as the
+    sweep's. The cosine weighting takes the odd part alone, so the stage's even-order terms drop out."""
+    amplitudes = np.linspace(1e-3, min(-delta[0], delta[-1]), 400)
+    drive = first_drop(amplitudes, describing(delta, current, amplitudes))
+    if drive is None:
+        raise MeasureError(f"the large-signal transconductance falls less than 1 dB up to {amplitudes[-1]:.3g} V")
+    unit = np.linspace(1e-3, 3, 3000)
+    shape = first_drop(unit, describing(np.linspace(-4, 4, 4001), np.tanh(np.linspace(-4, 4, 4001)), unit))
+    return drive / shape
 
 
 def fit_small_signal(folder, band, centre, bond_wire):
@@ -130,8 +132,7 @@ def fit_large_signal(folder, band, params):
     delta = table.scale - table.scale[middle]
     if len(table.scale) % 2 != 1 or not np.allclose(delta, -delta[::-1], atol=1e-6):
         table.fail("the sweep is not centred on the bias")
-    window = np.abs(delta) <= SWING + 1e-9
-    saturation, _ = fit_saturation(delta[window], table["iout"][window] - table["iout"][middle])
+    saturation = fit_saturation(delta, table["iout"] - table["iout"][middle])
 
     # The sweep sets the saturation voltage. The current scale follows the small-signal gm, so that the
     # model's gain is the one fitted at RF.

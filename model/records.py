@@ -20,7 +20,7 @@ RECORDS = ROOT / "benches" / "records"
 OUT = ROOT / "build" / "records"
 REPORT = ROOT / "doc" / "records.rst"
 CORNERS = ("tt", "ss_hot")  # typical, and the corner of lowest gain and highest noise
-TRANSISTOR_LEVELS = (-45, -35, -25, -15)  # dBm each tone, at tt
+TRANSISTOR_LEVELS = {"twotone": (-45, -35, -25, -15), "compression": (-40, -30, -25, -20, -15, -10)}  # dBm, at tt
 WORKERS = 4
 SPACING = HALF_WIDTH
 SETTLE = 25e-9
@@ -43,22 +43,23 @@ def prepare(corner):
     return folder
 
 
-def twotone_on_transistors(folder):
-    """One copy of the deck for each band and level, run side by side, each in a folder of its own."""
-    text = (RECORDS / "twotone_transistors.sp").read_text()
+def on_transistors(folder):
+    """One copy of each deck for each band and level, run side by side, each in a folder of its own."""
     jobs = []
-    for band, centre in BANDS:
-        for level in TRANSISTOR_LEVELS:
-            place = folder / f"transistors_{band}_{level}"
-            place.mkdir(exist_ok=True)
-            for name in ("header.spice", "cells.spice"):
-                shutil.copy(folder / name, place / name)
-            line = f".param band={int(band == 'l1')} f0={centre} level={level}"
-            deck = place / "twotone.sp"
-            deck.write_text(text.replace(".param band=0 f0=1.2276e9 level=-35", line, 1))
-            if line not in deck.read_text():
-                raise MeasureError("benches/records/twotone_transistors.sp has lost its .param line")
-            jobs.append((deck, place))
+    for record, levels in TRANSISTOR_LEVELS.items():
+        text = (RECORDS / f"{record}_transistors.sp").read_text()
+        for band, centre in BANDS:
+            for level in levels:
+                place = folder / f"transistors_{record}_{band}_{level}"
+                place.mkdir(exist_ok=True)
+                for name in ("header.spice", "cells.spice"):
+                    shutil.copy(folder / name, place / name)
+                line = f".param band={int(band == 'l1')} f0={centre} level={level}"
+                deck = place / f"{record}.sp"
+                deck.write_text(text.replace(".param band=0 f0=1.2276e9 level=-35", line, 1))
+                if line not in deck.read_text():
+                    raise MeasureError(f"benches/records/{record}_transistors.sp has lost its .param line")
+                jobs.append((deck, place))
     with ThreadPoolExecutor(WORKERS) as pool:
         for future in [pool.submit(simulate, deck, place) for deck, place in jobs]:
             future.result()
@@ -104,10 +105,11 @@ def intercept(points, count=3):
     return float(slope), float(np.mean(inputs + (tones - products) / 2))
 
 
-def compression(folder, band, centre, levels):
+def compression(paths, centre):
+    """Output tone and gain at each level, and the input 1 dB point against the gain of the lowest level."""
     points = []
-    for level in levels:
-        [(out, emf)] = tone_levels(folder / f"compression_{band}_{level}.dat", [centre], centre)
+    for path in paths:
+        [(out, emf)] = tone_levels(path, [centre], centre)
         points.append({"input_dbm": dbm(emf), "output_dbv": decibel(out), "gain_db": decibel(out / emf)})
     small = points[0]["gain_db"]
     drop = np.array([small - point["gain_db"] for point in points])
@@ -116,6 +118,8 @@ def compression(folder, band, centre, levels):
     if not len(over):
         return points, None
     first = over[0]
+    if first == 0:
+        raise MeasureError("the gain at the lowest level is already 1 dB down")
     p1db = float(np.interp(1, drop[first - 1:first + 1], inputs[first - 1:first + 1]))
     return points, p1db
 
@@ -149,6 +153,10 @@ def near(frequency, values, centre):
 
 # REPORT
 
+def fmt(p1db):
+    return f"{p1db:.1f}" if p1db is not None else "not reached"
+
+
 def table_rst(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -169,7 +177,7 @@ def main():
             simulate(RECORDS / f"{deck}.sp", folder)
         if corner == "tt":
             simulate(RECORDS / "noise_transistors.sp", folder)
-            twotone_on_transistors(folder)
+            on_transistors(folder)
 
         record = {"fit": (folder / "fit.spice").read_text().splitlines()[-1], "bands": {}}
         for band, centre in BANDS:
@@ -177,7 +185,7 @@ def main():
             frequency, gain, s11 = wideband(folder, band)
             low, high = band_edges(frequency, gain)
             nf_frequency, nf = noise_figure(folder / f"nf_{band}.dat")
-            points, p1db = compression(folder, band, centre, compression_levels)
+            points, p1db = compression([folder / f"compression_{band}_{level}.dat" for level in compression_levels], centre)
             if p1db is None:
                 failures.append(f"{corner} {band}: the model's gain fell less than 1 dB up to 0 dBm")
             model_tones = [twotone(folder / f"twotone_{band}_{level}.dat", centre) for level in range(-45, -9, 5)]
@@ -200,10 +208,15 @@ def main():
             if corner == "tt":
                 nf_frequency, nf = noise_figure(folder / f"nf_transistors_{band}.dat")
                 entry["transistors_nf"] = {"frequency": nf_frequency.tolist(), "nf_db": nf.tolist()}
-                tones = [twotone(folder / f"transistors_{band}_{level}" / "twotone.dat", centre)
-                         for level in TRANSISTOR_LEVELS]
+                tones = [twotone(folder / f"transistors_twotone_{band}_{level}" / "twotone.dat", centre)
+                         for level in TRANSISTOR_LEVELS["twotone"]]
                 entry["transistors_twotone"] = tones
                 entry["transistors_im3_slope"], entry["transistors_iip3_dbm"] = intercept(tones)
+                paths = [folder / f"transistors_compression_{band}_{level}" / "compression.dat"
+                         for level in TRANSISTOR_LEVELS["compression"]]
+                entry["transistors_compression"], entry["transistors_p1db_dbm"] = compression(paths, centre)
+                if entry["transistors_p1db_dbm"] is None:
+                    failures.append(f"tt {band}: the transistors' gain fell less than 1 dB up to -10 dBm")
             record["bands"][band] = entry
         summary["corners"][corner] = record
 
@@ -220,7 +233,7 @@ def write_report(summary):
     rows = []
     for corner, record in summary["corners"].items():
         for band, entry in record["bands"].items():
-            p1db = f"{entry['p1db_dbm']:.1f}" if entry["p1db_dbm"] is not None else "not reached"
+            p1db = fmt(entry["p1db_dbm"])
             rows.append([corner, band.upper(), f"{entry['peak_db']:.2f}", f"{entry['peak_mhz']:.0f}",
                          f"{entry['edges_mhz'][0]:.0f} to {entry['edges_mhz'][1]:.0f}", f"{entry['gain_other_db']:.1f}",
                          f"{entry['s11_centre_db']:.1f}", f"{entry['nf_centre_db']:.2f}", p1db,
@@ -248,6 +261,20 @@ def write_report(summary):
             for band, entry in record["bands"].items()]
     text += ["From the three lowest levels:", "",
              table_rst(["band", "model slope", "model IIP3 dBm", "transistor slope", "transistor IIP3 dBm"], rows)]
+
+    rows = []
+    for band, entry in record["bands"].items():
+        model_gain = {round(point["input_dbm"]): point["gain_db"] for point in entry["compression"]}
+        for point in entry["transistors_compression"]:
+            level = round(point["input_dbm"])
+            rows.append([band.upper(), f"{point['input_dbm']:.1f}", f"{point['gain_db']:.2f}",
+                         f"{model_gain[level]:.2f}" if level in model_gain else ""])
+    p1db = [f"{band.upper()} {fmt(entry['transistors_p1db_dbm'])} dBm on the transistors, {fmt(entry['p1db_dbm'])} dBm "
+            "on the model" for band, entry in record["bands"].items()]
+    text += ["One tone at tt", "--------------", "",
+             "Gain from the EMF at the band centre against the tone's available power.", "",
+             table_rst(["band", "tone dBm", "transistors dB", "model dB"], rows),
+             "Input 1 dB compression: " + "; ".join(p1db) + ".", ""]
 
     rows = [[band.upper(), f"{entry['nf_centre_db']:.2f}",
              f"{near(entry['transistors_nf']['frequency'], entry['transistors_nf']['nf_db'], centre):.2f}"]

@@ -92,7 +92,7 @@ def test_tank_load_is_rout_beside_the_inductor_loss():
 
 def test_linear_sweep_is_refused(tmp_path):
     write_sweep(tmp_path, saturation=1e3)
-    with pytest.raises(MeasureError, match="grid edge"):
+    with pytest.raises(MeasureError, match="falls less than 1 dB"):
         model.fit_large_signal(tmp_path, "l2", dict(TRUTH))
 
 

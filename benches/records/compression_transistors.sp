@@ -1,0 +1,23 @@
+* klaro-lna record: one tone at one band centre on the transistors, at one level
+* The records script runs a copy for each band and level, with this .param line rewritten.
+.param band=0 f0=1.2276e9 level=-35
+.include header.spice
+.include cells.spice
+.include design/klaro_lna.spice
+.include benches/board.spice
+.include benches/fixture.spice
+.param tone={sqrt(0.4 * pwr(10, level / 10))}
+.options klu
+VDD vdd 0 {vdd}
+V1 emf 0 dc 0 sin(0 {tone} {f0})
+RS emf in 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 50n 0 10p
+let v_out = v(out)
+let v_emf = v(emf)
+wrdata compression.dat v_out v_emf
+.endc
+.end

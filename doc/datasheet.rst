@@ -82,8 +82,8 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from one run of ``.ci/run`` on a clean clone (named in the first line of the table) in which
-lna_core is simulated from its Magic extraction (capacitance only, the kit's RF model restored on M1) and bias_ref
+Every figure below comes from the run of ``.ci/run`` on a clean clone of commit e6ec561 (2026-12-24), in which every
+configuration ended SIGNOFF PASS. In that run lna_core is simulated from its Magic extraction (capacitance only, the kit's RF model restored on M1) and bias_ref
 from its schematic. signoff's own table calls these rows "met on the schematic", because bias_ref is a schematic.
 The wires from the core to its pads and from bias_ref to IREF carry estimated loads (40 fF on RFIN and SRC, 60 fF on
 OUT, 15 fF on IREF). Each row's limit is the specification's.
@@ -131,7 +131,46 @@ the transistors' points beside it. doc/records.rst holds their tables, the run's
 Linearity
 ---------
 
-RECORDS_LINEARITY
+The figures below come from the records run of 2026-12-24 05:10 UTC (``make records``, tables in doc/records.rst),
+with two tones 10.23 MHz either side of each band centre and one tone at the centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - L2
+     - L1
+     - Source
+   * - IIP3 from the three lowest levels (-45 to -25 dBm per tone)
+     - -4.8 dBm
+     - -5.8 dBm
+     - transistors, swept two-tone
+   * - IM3 slope over those levels
+     - 3.04
+     - 2.81
+     - transistors, swept two-tone
+   * - IIP3 at -35 dBm per tone alone
+     - -3.1 dBm
+     - -6.6 dBm
+     - transistors, iip3 bench of the sign-off run
+   * - input 1 dB compression
+     - -18.0 dBm
+     - -17.5 dBm
+     - transistors, one tone
+   * - input 1 dB compression
+     - -18.1 dBm
+     - -17.9 dBm
+     - model
+   * - IIP3 from the three lowest levels
+     - -9.4 dBm
+     - -9.4 dBm
+     - model
+
+The IIP3 read at one level alone is not settled on the transistors: from -45 to -15 dBm per tone it moves between
+-3.1 and -8.5 dBm (L2) and between -4.5 and -8.3 dBm (L1), so the datasheet gives the figure from the 3:1 line.
+The model matches the transistors' 1 dB point within 0.4 dB, but its IIP3 is 4.6 dB (L2) and 3.6 dB (L1) lower. A
+single tanh puts IIP3 about 9.6 dB above its 1 dB point, while the transistors' lie 13.2 dB (L2) and 11.7 dB (L1) apart. The records
+list this as a miss. At ss_hot the model gives a 1 dB point of -18.2 dBm (L2) and -18.7 dBm (L1).
 
 Behavioural model
 -----------------
@@ -151,8 +190,9 @@ block runs of the extracted core and bias_ref at the same corner, never from the
        EMF with the board's losses silenced
    * - transconductor
      - I(out) = isat·tanh(gm·V(gate, src)/isat)
-     - gm from the short-circuit current into an AC-grounded OUT; isat/gm from a sweep of RFIN with OUT on the
-       tank's resistance at resonance
+     - gm from the short-circuit current into an AC-grounded OUT. isat/gm is set so that the tanh's large-signal
+       transconductance falls 1 dB at the same drive as that of a sweep of RFIN with OUT on the tank's
+       resistance at resonance
    * - output
      - I(out, vdd) = V/rout + d(cout·V)/dt
      - rout and cout from the admittance at OUT
@@ -161,8 +201,8 @@ block runs of the extracted core and bias_ref at the same corner, never from the
      - idd from the same sweep at the bias point
 
 With the board's Lg and Ls the input is series-resonant, and with the board's Lt, rout and cout make the parallel RLC
-tank. A single tanh ties its IIP3 to its 1 dB point, so the model is fitted for compression, and its IIP3 is
-pessimistic against the transistors (see Linearity).
+tank. A single tanh ties its IIP3 to its 1 dB point (about 9.6 dB above it), so the model is fitted for
+compression, and its IIP3 is pessimistic against the transistors (see Linearity).
 
 Layout
 ------
@@ -189,7 +229,9 @@ What is not simulated
   16 µm long NMOS devices. The kit's process corners move both thresholds together, so that difference, and the
   current with it, is not spread by the corners.
 - Gate resistance of M1 on the extraction. signoff gives each of M1's 120 extracted fingers the RF model's gate
-  term, so the extracted gate-resistance share of the output noise at tt is 2.2% (L2) and 2.1% (L1), against 7.9%
-  and 9.1% on the schematic. The extracted NF is therefore optimistic by about 0.26 dB (L2) and 0.32 dB (L1). The
-  worst extracted NF, 1.37 dB at ss_hot in L1, would read about 1.7 dB, within the 3.5 dB limit.
+  term, so the extracted gate-resistance share of the output noise at tt is 2.2% (L2) and 2.1% (L1) in the sign-off
+  run, against 7.9% and 9.1% on the schematic (``signoff sim signoff/klaro_lna.toml noise --corner tt
+  --schematic``, 2026-12-24). The extracted NF is therefore optimistic by about 0.26 dB (L2) and 0.32 dB (L1). We
+  hold this as an NF margin: the worst extracted NF, 1.37 dB at ss_hot in L1, would read about 1.7 dB, within the
+  3.5 dB limit.
 - Noise in transients. ngspice's devices are silent in a transient, so every NF comes from .noise.

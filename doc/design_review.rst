@@ -121,7 +121,9 @@ with small ngspice and KLayout trials. The numbers follow the review.
        extracted NF is optimistic.
      - minor
      - Cext tuned on the extraction. The gate-resistance share printed on both netlists and the difference listed.
-     - The noise bench on both netlists, and the listed margin rg_share (0.26 dB in L2, 0.32 dB in L1).
+     - The noise bench on both netlists. The datasheet lists the difference as an NF margin (0.26 dB in L2,
+       0.32 dB in L1): 2.2% and 2.1% extracted in the sign-off run, 7.9% and 9.1% on the schematic
+       (``signoff sim signoff/klaro_lna.toml noise --corner tt --schematic``, 2026-12-24).
    * - 12
      - Extraction has no wire resistance. 1 Ω in SRC moves the L2 input reactance by about 7 Ω, and each ohm in
        series with the switched tank plate costs about 0.34 dB of L2 gain.
@@ -133,8 +135,10 @@ with small ngspice and KLayout trials. The numbers follow the review.
      - A 5,000-step transient took 27.4 s with M1 as 160 extracted fingers against 3.5 s as 20 instances.
      - minor
      - The CI table has an extracted column and the first whole run on the extracted core is timed.
-     - The sign-off run took 26.6 minutes and a second clean-clone run 32.7 minutes. The README gives both, and
-       the 30-minute aim is open as ci_time.
+     - The first clean-clone runs took 26.6 and 32.7 minutes, because the extracted IIP3 transient (12 minutes)
+       started behind the 14 start-up transients. With KLU in the transient decks (20 to 30% faster, same
+       figures) and the configurations and tests run side by side, the run of commit e6ec561 took 23.0 minutes
+       with the model bench and its fault included.
    * - 14
      - Once lna_core has its layout key, the iip3 bench runs on the extraction, while the row's reason named a
        schematic run.

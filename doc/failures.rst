@@ -155,3 +155,16 @@ signoff/klaro_lna.toml model --corner tt`` and ``ac --corner ss_hot,tt``, 2026-1
 The model refits from the faulty netlist, so its rows stay met while its own peak gain falls by 2.3 dB (L2) and
 2.5 dB (L1). The ac bench does catch it: L2 gain reads 17.58 dB at ss_hot against the 18 dB minimum, and L2 S11 at
 tt reads -9.69 dB against -10 dB. The [[fault]] entry expects gain_l2 to fail.
+
+A model that compressed 4 to 5 dB early
+---------------------------------------
+
+The tanh was first fitted by least squares to the odd part of the load-line sweep over its whole ±0.2 V. Most of
+that span lies past the cascode's knee and past cut-off, so the fit weighted the saturated ends and chose 0.10 V
+(L2) and 0.11 V (L1). In the records run of 2026-12-24 04:17 UTC the model's input 1 dB point read -21.9 dBm (L2) and
+-22.9 dBm (L1), against -18.0 and -17.5 dBm on the transistors at tt, and its IIP3 -12.9 and -14.0 dBm against -4.8
+and -5.8 dBm. The saturation voltage is now set so that the tanh's large-signal transconductance (the fundamental of
+its current for a cosine drive) falls 1 dB at the same drive as the sweep's, 0.15 V (L2) and 0.19 V (L1) at tt.
+In the records run of 05:10 UTC the model's 1 dB point reads -18.1 and -17.9 dBm, within 0.4 dB of the
+transistors'. Its IIP3, -9.4 dBm in both bands, stays 4.6 and 3.6 dB below theirs, because one tanh fixes IIP3
+about 9.6 dB above its 1 dB point. doc/records.rst lists that as a miss.

@@ -13,8 +13,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 
+from iip3 import SETTLE, SPACING, dbm  # noqa: E402
 from model import simulate  # noqa: E402
-from table import BANDS, HALF_WIDTH, MeasureError, Table, decibel  # noqa: E402
+from noise import SOURCE_NOISE  # noqa: E402
+from table import BANDS, MeasureError, Table, decibel  # noqa: E402
 
 RECORDS = ROOT / "benches" / "records"
 OUT = ROOT / "build" / "records"
@@ -22,10 +24,6 @@ REPORT = ROOT / "doc" / "records.rst"
 CORNERS = ("tt", "ss_hot")  # typical, and the corner of lowest gain and highest noise
 TRANSISTOR_LEVELS = {"twotone": (-45, -35, -25, -15), "compression": (-40, -30, -25, -20, -15, -10)}  # dBm, at tt
 WORKERS = 4
-SPACING = HALF_WIDTH
-SETTLE = 25e-9
-BOLTZMANN = 1.380649e-23
-SOURCE_NOISE = 4 * BOLTZMANN * 290 * 50
 
 
 # RUNS
@@ -78,10 +76,6 @@ def tone_levels(path, frequencies, periods_of):
     count = table.grid(start, stop, 1, int(16 * max(frequencies) * (stop - start)))
     return [(abs(table.amplitude(table["v_out"], frequency, start, stop, count)),
              abs(table.amplitude(table["v_emf"], frequency, start, stop, count))) for frequency in frequencies]
-
-
-def dbm(amplitude):
-    return decibel(amplitude) - 10 * np.log10(8 * 50 * 1e-3)
 
 
 def twotone(path, centre):

@@ -1,17 +1,17 @@
-CELLS := lna_input lna_tank bias_mirror bias_ref
+CELLS := lna_input lna_tank bias_mirror bias_ref rfin_pad src_pad
 BENCHES := ac noise sp startup function loop iip3 model
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BASE_PYTHON := $(shell readlink -f "$$(command -v python3)")
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := lna_input lna_tank bias_mirror lna_core
+DRAWN := lna_input lna_tank bias_mirror lna_core bias_ref rfin_pad src_pad klaro_lna
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PDK_ROOT ?= /opt/pdk
 
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs ss_hot_bcs
 
-.PHONY: all netlists layout rules pictures venv model sim crossings records plots check test signoff clean
+.PHONY: all netlists layout rules pictures venv model sim crossings records spread coupling plots check test signoff clean
 
 all: netlists layout model venv
 
@@ -25,10 +25,12 @@ build/netlist/%.spice: design/%.sch design/%.sym design/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no .subckt $* in $@"; exit 1; }
 
 # LAYOUT
-# Each drawn cell is a KLayout script on the kit's PCells. lna_core reads the GDS of the other three.
+# Each drawn cell is a KLayout script on the kit's PCells. lna_core reads the GDS of its three blocks, and
+# klaro_lna that of lna_core, bias_ref and both pads.
 layout: $(LAYOUTS)
 
 build/gds/lna_core.gds: build/gds/lna_input.gds build/gds/lna_tank.gds build/gds/bias_mirror.gds
+build/gds/klaro_lna.gds: build/gds/lna_core.gds build/gds/bias_ref.gds build/gds/rfin_pad.gds build/gds/src_pad.gds
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
@@ -73,6 +75,14 @@ crossings: netlists venv
 # Long records on the model, outside CI. Results go to doc/records.rst, the curves to build/records.
 records: netlists layout model venv
 	$(PYTHON) model/records.py
+
+# IREF's spread over the kit's statistical models, and the whole amplifier at its extremes, into doc/spread.rst.
+spread: netlists layout venv
+	$(PYTHON) model/spread.py
+
+# The ac bench with the RFIN and Ls bond wires coupled, into doc/coupling.rst.
+coupling: netlists layout venv
+	$(PYTHON) model/coupling.py
 
 # The datasheet's plots, from the last records run.
 plots: $(VENV)/.plots

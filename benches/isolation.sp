@@ -18,23 +18,5 @@ R2 port2 emf2 50
 V2 emf2 0 dc 0 ac 1
 XDUT rfin src out iref band vdd 0 lna_core
 
-.control
-set wr_singlescale
-set wr_vecnames
-
-* L2
-ac lin 21 1.21737e9 1.23783e9
-let s12_re = real(2*v(in))
-let s12_im = imag(2*v(in))
-wrdata isolation_l2.dat s12_re s12_im
-
-* L1
-alterparam band=1
-alterparam f0=1.57542e9
-reset
-ac lin 21 1.56519e9 1.58565e9
-let s12_re = real(2*v(in))
-let s12_im = imag(2*v(in))
-wrdata isolation_l1.dat s12_re s12_im
-.endc
+.include benches/isolation_sweep.sp
 .end

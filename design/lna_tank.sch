@@ -9,8 +9,8 @@ C {ipin.sym} 980 30 0 0 {name=p2 lab=BAND}
 C {iopin.sym} 1340 -160 0 0 {name=p3 lab=VDD}
 C {iopin.sym} 1340 200 0 0 {name=p4 lab=VSS}
 T {TANK BANK} 0 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 240 -60 0 0 {name=CFIX w=35.35u l=35.35u}
-C {sg13g2_pr/cap_cmim.sym} 480 -60 0 0 {name=CSW w=36.85u l=36.85u}
+C {sg13g2_pr/cap_cmim.sym} 240 -60 0 0 {name=CFIX w=34.25u l=34.25u}
+C {sg13g2_pr/cap_cmim.sym} 480 -60 0 0 {name=CSW w=35.9u l=35.9u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 80 0 0 {name=MSW w=600u l=0.13u ng=120}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -30 0 0 {name=MPU w=2u l=0.5u ng=1}
 N 0 -120 240 -120 {lab=OUT}

@@ -168,3 +168,44 @@ its current for a cosine drive) falls 1 dB at the same drive as the sweep's, 0.1
 In the records run of 05:10 UTC the model's 1 dB point reads -18.1 and -17.9 dBm, within 0.4 dB of the
 transistors'. Its IIP3, -9.4 dBm in both bands, stays 4.6 and 3.6 dB below theirs, because one tanh fixes IIP3
 about 9.6 dB above its 1 dB point. doc/records.rst lists that as a miss.
+
+ESD junctions over the RFIN budget
+----------------------------------
+
+rfin_pad's first cut drew each ESD junction as a drain stripe of 1.25 × 28 µm (35 µm², 58.5 µm around, the kit's
+2 kV diodes). Its own row read 107 fF at tt and 109 fF at ss_hot against the 100 fF budget: the pad over its Metal1
+shield is about 33 fF, because the bondpad PCell's TopMetal1 ring adds its edges to the plate, and the junctions grow
+about 10% at ss_hot. Each stripe is now 0.8 × 28.5 µm, which keeps the 58.6 µm perimeter that carries a discharge on
+23 µm² of area, and the drain metal is 0.5 µm wide inside the stripe so that its fringe ends on the drain. The row
+reads 84.5 fF at tt and 89.3 fF at ss_hot (``signoff run signoff/rfin_pad.toml``, 2026-12-24).
+
+First DRC passes of the new cells
+---------------------------------
+
+- rfin_pad and src_pad: the ESD column stood within 11.2 µm of the pad (Pad.d1R), the shield reached only 3 µm past
+  the pad (Pad.fR), a 24 µm exit strap left a 0.43 µm notch at the octagon (TM1.b), and the rail vias broke V1.c and
+  M1.b. The column moved out, the shield margin went to 7.5 µm, the strap to 21 µm, and the tie bars' Metal1 covers
+  each bar whole.
+- bias_ref: the PMOS halves stood 0.24 µm apart in pSD (pSD.b), lone gate contacts were under the Metal1 minimum
+  area (M1.d), and 2 × 1 via stacks on the tie rows under the Metal2 minimum area (M2.d). One pSD box now covers the
+  pair row, the small Metal1 pieces were widened and the stacks are 2 × 2.
+- klaro_lna: the SRC strap ran 1.58 µm from the TopMetal1 over lna_input's CCAS plate (TM1.b), and the top row of
+  TopVia1 onto the SRC bus had 0.1 µm of TopMetal1 past it (TV1.d). The strap now stops 0.5 µm short of the core, and
+  the cuts keep 0.42 µm inside the strap.
+
+Start-up fault hidden at ff, 85 C
+---------------------------------
+
+With MS1 cut (tests/faults/startup_cut.patch), the drawn bias_ref alone still starts during the supply ramp at ff,
+85 C: it draws 0.6 µA at 0.38 V of supply and settles at 23.0 µA (1.32 V) or 19.2 µA (1.08 V). At the four CI
+corners it rests below 0.1 µA, so the fault is caught there. RB alone cannot mend it: at l = 32 µm (about 170 kΩ) the
+cut reference stays below 0.6 µA at ff, 85 C, but the intact reference then starts slowly (1.8 µA and still moving at
+tt) and reaches only 15 µA at ss_cold. A cure needs RB and the start-up branch sized together, and stays listed.
+
+Bond-wire coupling written with the wrong sign
+----------------------------------------------
+
+The board cell first wrote Ls from SRC to the board, so a positive k in ``KB LB LS`` coupled the RFIN wire to the
+Ls wire as if their currents ran side by side in opposite senses. S11 then improved with k (-16.8 dB at k = 0.2,
+tt, stand-in pads of 80 fF). Both wires are now written from the board to the chip, and a positive k worsens the
+match as gm·(Ls - M)/Ctot says: -11.1 dB at k = 0.1 and -9.5 dB at k = 0.2 on the same stand-in.

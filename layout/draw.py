@@ -54,6 +54,22 @@ class Drawing:
             "b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
             "vt1_columns": max(1, columns // 2), "vt1_rows": max(1, rows // 2)})
 
+    def instance(self, path, where):
+        """Copy the top cell of a drawn block's GDS in as a cell of its own, place it, and return its labels by net."""
+        source = pya.Layout()
+        source.read(path)
+        top = source.top_cell()
+        block = self.layout.create_cell(top.name)
+        block.copy_tree(top)
+        self.top.insert(pya.DCellInstArray(block.cell_index(), where))
+        labels = {}
+        for index in source.layer_indexes():
+            if source.get_info(index).datatype == LABEL:
+                for shape in top.shapes(index).each():
+                    offset = shape.dtext.trans.disp
+                    labels.setdefault(shape.dtext.string, []).append(where * pya.DPoint(offset.x, offset.y))
+        return labels
+
     def label(self, net, layer, x, y):
         """A port label on a metal, which LVS and the benches take as the net's name."""
         self.top.shapes(self.layer(layer, LABEL)).insert(pya.DText(net, x, y))

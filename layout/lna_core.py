@@ -18,20 +18,7 @@ folder = os.path.dirname(output)
 
 
 def place(cell, where):
-    """Copy a block's GDS into the core as a cell of its own, place it, and return its labels by net."""
-    source = pya.Layout()
-    source.read(os.path.join(folder, f"{cell}.gds"))
-    top = source.top_cell()
-    block = drawing.layout.create_cell(cell)
-    block.copy_tree(top)
-    drawing.top.insert(pya.DCellInstArray(block.cell_index(), where))
-    labels = {}
-    for index in source.layer_indexes():
-        if source.get_info(index).datatype == 25:
-            for shape in top.shapes(index).each():
-                offset = shape.dtext.trans.disp
-                labels.setdefault(shape.dtext.string, []).append(where * pya.DPoint(offset.x, offset.y))
-    return labels
+    return drawing.instance(os.path.join(folder, f"{cell}.gds"), where)
 
 
 def pad(where, x1, y1, x2, y2):

@@ -5,8 +5,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing
 
 # PLATES
-FIXED_SIDE = 35.35
-SWITCHED_SIDE = 36.85
+FIXED_SIDE = 34.25
+SWITCHED_SIDE = 35.9
 
 # GRID AND RULES
 VIA = 0.19
@@ -204,14 +204,14 @@ drawing.write(output)
 # is left out.
 #
 # route                           layers            width   length  squares  share  ohms
-# XT plate east of the rows       Metal5            36.9    10.0    0.27     0.56   0.013
+# XT plate east of the rows       Metal5            36.0    10.0    0.28     0.56   0.014
 # drain stacks                    Metal1-Metal4     0.21    0       0        1      0
 # drain stripe beyond its stack   Metal1            0.16    0.63    3.9      1/240  0.002
 # source stripe, worst finger     Metal1            0.16    2.8     17.5     1/60   0.032
 # middle bus                      Metal1-Metal2     4.5     10.1    2.24     1/2    0.055
 # spine, middle to top bus        Metal1-Metal4     12.0    15.0    1.25     3/4    0.022
 # spine, top bus to VSS pin       Metal1-Metal4     12.0    3.9     0.32     1      0.008
-# total                                                                             0.132
+# total                                                                             0.133
 #
 # A bottom row has 0.125 instead: bottom bus 3.0 wide, 3.37 squares at 1/4 (0.041), and the spine from the
 # bottom to the middle bus, 1.25 squares at 1/4 (0.007), in place of the middle bus.

@@ -122,13 +122,23 @@ def folder():
     return path
 
 
-def main(measure, combine=None):
+def shunt(table, centre):
+    """Capacitance and Q of a shunt admittance read at the centre from columns y_re and y_im."""
+    conductance, susceptance = (table.at(centre, table[name]) for name in ("y_re", "y_im"))
+    if not susceptance > 0:
+        table.fail(f"susceptance {susceptance:.3g} S at the centre is not capacitive")
+    if not conductance > 0:
+        table.fail(f"conductance {conductance:.3g} S at the centre is not a loss")
+    return susceptance / (2 * np.pi * centre), susceptance / conductance
+
+
+def main(measure, combine=None, bands=BANDS):
     """Print the figures of each band, and those that combine() takes from all of them."""
     script = Path(sys.argv[0]).name
     try:
         path = folder()
         figures = []
-        for band, centre in BANDS:
+        for band, centre in bands:
             figures += measure(path, band, centre)
         if combine:
             figures += combine(dict(figures))

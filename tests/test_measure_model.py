@@ -165,9 +165,11 @@ def test_ngspice_error_fails(tmp_path):
         model.simulate(deck, tmp_path)
 
 
-def test_model_decks_take_the_netlist_first():
+def test_model_decks_take_the_ip_from_the_netlist_alone():
+    # The extracted netlist already holds klaro_lna, so a second definition from design/ would be a redefinition.
     for deck in sorted((ROOT / "benches" / "model").glob("*.sp")):
         includes = re.findall(r"(?im)^\.include\s+(\S+)", deck.read_text())
-        if "design/klaro_lna.spice" in includes:
-            assert includes.index("cells.spice") < includes.index("design/klaro_lna.spice"), deck.name
+        assert "design/klaro_lna.spice" not in includes, deck.name
+        if "model/klaro_lna.spice" not in includes and deck.name != "sweep.sp":
+            assert "cells.spice" in includes, deck.name
     assert not re.search(r"(?im)^\.(include|lib)\b", (ROOT / "design" / "klaro_lna.spice").read_text())

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPTS = ("ac", "noise", "sparams", "startup", "tone", "iip3", "loop", "input", "tank", "mirror", "isolation")
+SCRIPTS = ("ac", "noise", "sparams", "startup", "tone", "iip3", "loop", "input", "tank", "mirror", "isolation", "pad",
+           "reference")
 
 
 # HELPERS

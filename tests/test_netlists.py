@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["lna_input", "lna_tank", "bias_mirror", "bias_ref"]
+CELLS = ["lna_input", "lna_tank", "bias_mirror", "bias_ref", "rfin_pad", "src_pad"]
 
 
 def test_no_multiplier_on_own_subcircuits():

@@ -1,7 +1,6 @@
 * klaro-lna model check: gain of the whole amplifier on the transistors, in the standard fixture
 .include header.spice
 .include cells.spice
-.include design/klaro_lna.spice
 .include benches/board.spice
 .include benches/fixture.spice
 .param band=0 f0=1.2276e9

@@ -2,7 +2,6 @@
 * A 1 A AC current feeds RFIN, SRC sits on the bond wire and OUT is held at the supply through VOUT.
 .include header.spice
 .include cells.spice
-.include design/klaro_lna.spice
 .include benches/board.spice
 .param band=0 f0=1.2276e9
 VDD vdd 0 {vdd}

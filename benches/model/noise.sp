@@ -3,7 +3,6 @@
 * noiseless 1 ohm to the supply, so every noise source left is the IP's own.
 .include header.spice
 .include cells.spice
-.include design/klaro_lna.spice
 .include benches/board.spice
 .param band=0 f0=1.2276e9
 .options sparse

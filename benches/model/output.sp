@@ -2,7 +2,6 @@
 * OUT is driven by VOUT at the supply, and RFIN sees the 50 ohm source through the board.
 .include header.spice
 .include cells.spice
-.include design/klaro_lna.spice
 .include benches/board.spice
 .param band=0 f0=1.2276e9
 VDD vdd 0 {vdd}

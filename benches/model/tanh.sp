@@ -5,7 +5,6 @@
 * that bias in 81 steps, with SRC on the bond wire.
 .include header.spice
 .include cells.spice
-.include design/klaro_lna.spice
 .include benches/board.spice
 .include load.spice
 .param band=0 f0=1.2276e9

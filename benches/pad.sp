@@ -1,0 +1,35 @@
+* rfin_pad alone: shunt admittance at PAD held at M1's gate bias, in each band
+* VG read 0.58 V in L2 and 0.53 V in L1 at tt on lna_core's schematic with 20 uA of IREF. L5 takes L2's.
+.param vpad=0.58
+VDD vdd 0 {vdd}
+VPAD pad 0 dc {vpad} ac 1
+XDUT pad vdd 0 rfin_pad
+.save i(vpad)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* L2
+ac lin 21 1.21737e9 1.23783e9
+let y_re = real(-i(vpad))
+let y_im = imag(-i(vpad))
+wrdata pad_l2.dat y_re y_im
+
+* L1
+alterparam vpad=0.53
+reset
+ac lin 21 1.56519e9 1.58565e9
+let y_re = real(-i(vpad))
+let y_im = imag(-i(vpad))
+wrdata pad_l1.dat y_re y_im
+
+* L5
+alterparam vpad=0.58
+reset
+ac lin 21 1.166220e9 1.186680e9
+let y_re = real(-i(vpad))
+let y_im = imag(-i(vpad))
+wrdata pad_l5.dat y_re y_im
+.endc
+.end

@@ -1,0 +1,40 @@
+* klaro-lna spread record: ac gain, S11 and supply power of the stand-in top with an ideal reference
+.include benches/records/spread_top.spice
+.include benches/board.spice
+.include benches/fixture.spice
+.param band=0 f0=1.2276e9
+VDD vdd 0 {vdd}
+V1 emf 0 dc 0 ac 1
+RS emf in 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* L2
+* Supply power of the IP alone: the mixer has its own supply, and VDD feeds the tank inductor and the IP.
+op
+let power_l2_mw = -1e3 * v(vdd) * i(vdd)
+print power_l2_mw
+ac lin 101 1.1776e9 1.2776e9
+let gain_re = real(v(out))
+let gain_im = imag(v(out))
+let s11_re = real(2*v(in) - 1)
+let s11_im = imag(2*v(in) - 1)
+wrdata ac_l2.dat gain_re gain_im s11_re s11_im
+
+* L1
+alterparam band=1
+alterparam f0=1.57542e9
+reset
+op
+let power_l1_mw = -1e3 * v(vdd) * i(vdd)
+print power_l1_mw
+ac lin 101 1.52542e9 1.62542e9
+let gain_re = real(v(out))
+let gain_im = imag(v(out))
+let s11_re = real(2*v(in) - 1)
+let s11_im = imag(2*v(in) - 1)
+wrdata ac_l1.dat gain_re gain_im s11_re s11_im
+.endc
+.end

@@ -31,6 +31,7 @@ layout: $(LAYOUTS)
 
 build/gds/lna_core.gds: build/gds/lna_input.gds build/gds/lna_tank.gds build/gds/bias_mirror.gds
 build/gds/klaro_lna.gds: build/gds/lna_core.gds build/gds/bias_ref.gds build/gds/rfin_pad.gds build/gds/src_pad.gds
+build/gds/rfin_pad.gds build/gds/src_pad.gds: layout/pad.py
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds

@@ -153,3 +153,59 @@ with small ngspice and KLayout trials. The numbers follow the review.
      - The fault ref_resistor (R1 of bias_ref at half its width) moves the model's own peak gain by -2.3 dB (L2)
        and -2.5 dB (L1) at tt while gain_err stays under 0.04 dB, and fails gain_l2 at ss_hot (17.58 dB) in every
        sign-off run. doc/failures.rst has the record.
+
+Third round
+-----------
+
+After the specification was signed off, the plan gained the whole IP as one drawn cell (bias_ref drawn, RFIN and SRC
+pads with ESD junctions in the match), a measured reference spread and a third band. One reviewer read the changed
+plan with small ngspice decks on stand-ins for the parts not drawn yet. Rows 16 to 19 and 21 are covered below. Row
+20 belongs to the third band, which is not built yet and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A reference that follows the kit's mobility and resistor corners runs 0.70 to 1.36 of its tt current, and
+       with the pads in the ss_hot function gain keeps little margin.
+     - serious
+     - IREF's spread is measured over the kit's global statistical models for today's reference and the textbook
+       one, the whole amplifier runs at each one's ±3σ, and the reference with the most margin stays. Lt goes to
+       4.0 nH and Ls to 0.95 nH.
+     - doc/spread.rst (``make spread``): σ/mean of 4.85% for today's reference and 4.32% for the textbook one at
+       27 C, but the textbook one falls to 0.57 of tt at ss_cold, so today's stays. At ±3σ no row fails, and supply
+       power gives first (6.63 mW at tt +3σ). function_l2 and function_l1 at ss_hot in the sign-off run.
+   * - 17
+     - Side-by-side RFIN and SRC bond wires couple with k near 0.45, and the real part becomes gm·(Ls - M)/Ctot:
+       S11 -9.7 dB at tt at k = 0.3.
+     - serious
+     - The pads sit on perpendicular edges (RFIN west, SRC south) so the wires leave at right angles. The board
+       cell couples the RFIN wire to Ls by k (default 0), and the datasheet states the bonding rule.
+     - doc/coupling.rst (``make coupling``): the limits hold up to k = 0.1 at tt and ff_cold, and S11 reads
+       -9.3 dB at tt and -7.8 dB at ff_cold at k = 0.2.
+   * - 18
+     - The kit's antenna diodes simulate as a noisy 4 to 5 kΩ shunt (pad Q near 2, NF +0.24 and +0.41 dB).
+     - minor
+     - The ESD junctions are the drains of a gate-grounded NMOS and a gate-to-VDD PMOS, which the extraction and
+       the transistor models carry.
+     - rfin_pad's rows: 84.5 fF at tt (89.3 fF at ss_hot) and Q above 4·10⁵ in both bands. The noise bench on the
+       whole extracted IP: NF 0.82 and 1.15 dB at tt.
+   * - 19
+     - With klaro_lna the listed drawn cell, model decks that include design/klaro_lna.spice after the extracted
+       netlist define it twice, and the model command fails on the redefinition.
+     - minor
+     - The model decks include $SIGNOFF_NETLIST alone. The redefinition check stays.
+     - The test that no model deck includes design/klaro_lna.spice, and model_l2 and model_l1 on the whole
+       extracted IP in the sign-off run.
+   * - 21
+     - A wider MN2 starts the reference without its start-up at 85 C, which would hide the start-up fault.
+     - minor
+     - A changed reference sizes RB against MN2's leakage. The reference did not change.
+     - startup_cut at every corner of the sign-off run. Outside CI the drawn reference with its start-up cut still
+       starts at ff, 85 C (23.0 µA at 1.32 V), which doc/failures.rst records and the pending list holds.

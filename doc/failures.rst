@@ -209,3 +209,31 @@ The board cell first wrote Ls from SRC to the board, so a positive k in ``KB LB 
 Ls wire as if their currents ran side by side in opposite senses. S11 then improved with k (-16.8 dB at k = 0.2,
 tt, stand-in pads of 80 fF). Both wires are now written from the board to the chip, and a positive k worsens the
 match as gm·(Ls - M)/Ctot says: -11.1 dB at k = 0.1 and -9.5 dB at k = 0.2 on the same stand-in.
+
+Input match and gain with the pads in
+-------------------------------------
+
+The drawn pads put about 85 fF of shunt on RFIN (40 fF had been estimated), and the shunt lowers the real part that
+the core shows through its capacitive branch. On the old board (Cm 47 pF, Lg 14 nH, Ls 0.9 nH, Lt 3.8 nH), with
+100 fF standing in for the RFIN pad on the extracted core, S11 in L1 read -9.7 dB at tt against the -10 dB limit.
+Three attempts followed, each at tt with ``signoff sim`` on a copy of the ac deck whose fixture takes the board parts
+as parameters (2026-12-24, 07:59 to 08:12 UTC). They aim at our own targets of -15 dB at tt, -12 dB at every corner
+and 21.5 dB of ac gain at tt.
+
+#. Lg and Cm alone (Lg 12 to 14 nH, Cm 33 to 100 pF, stand-in pads of 100 fF). Lg 12.5 nH balanced the bands at
+   -11.2 dB (L2) and -11.6 dB (L1), with 21.9 and 21.3 dB of gain.
+#. Ls 0.95 nH, and Lt 4.0 nH with the tank plates re-centred for it (CFIX 34.25 µm and CSW 35.9 µm square, bank
+   3.72 and 2.07 pF at tt). On the whole extracted IP with its drawn pads, Lg 12.75 nH and Cm 47 pF give -12.4 dB
+   (L2) and -12.5 dB (L1) at tt, -10.5 and -10.8 dB at ff_cold, and 22.17 and 21.39 dB of gain at tt. This set is
+   kept.
+#. The switched Cext of lna_input re-sized from 17 to 15, 16, 18 and 19 µm square, to move the L2 tuning against
+   L1's, with Lg 12 to 13.5 nH (stand-in pads of 80 fF). No size took the worse band past -12.9 dB at tt, and each
+   larger plate cost L2 up to 0.5 dB of gain. lna_input stays as drawn.
+
+In each attempt the limit is the L1 real part: about 33 Ω at RFIN with the pads in, where -15 dB needs 36 Ω or
+more with the reactance tuned out in both bands at once. Raising it means more L1 current than the 3.4 mW L1 budget
+leaves, or a higher Ls, which the 0.95 nH end of its range already takes and which costs gain. The L1 gain misses
+21.5 dB (ac) and 22.0 dB (function), and L2's function gain reads 21.99 dB, for the same reason: Lt is at the top of its range, and Ls toward 0.85 nH would
+take back the real part. The sign-off rows hold with margin: S11 -12.4 dB at tt and -10.5 dB at ff_cold against
+-10 and -8 dB, and gain 19.98 dB at ss_hot against 18 dB. The misses stand in the pending list as s11_target and
+gain_target.

@@ -17,7 +17,11 @@ MISMATCH = [("gain (dB)", "gain_{band}_mismatch", 2), ("S11 (dB)", "s11_{band}_m
             ("bias settle at 30 µs (%)", "settle_{band}_mismatch", None)]
 BLOCKS = [("lna_input", "real part at RFIN (Ω)", "rin_{band}", 1), ("lna_tank", "bank C (pF)", "bank_c_{band}", 3),
           ("lna_tank", "bank Q", "bank_q_{band}", 1), ("bias_mirror", "L2-to-L1 current ratio", "current_ratio", 3),
-          ("lna_core", "S12, mixer input to board input (dB)", "isolation_{band}", 1)]
+          ("lna_core", "S12, mixer input to board input (dB)", "isolation_{band}", 1),
+          ("bias_ref", "IREF into a copy of the mirror's diode (µA)", "iref", 2),
+          ("rfin_pad", "shunt C at PAD (fF)", "pad_c_{band}", 1), ("rfin_pad", "shunt Q at PAD", "pad_q_{band}", None),
+          ("src_pad", "shunt C at PAD (fF)", "src_c_{band}", 1),
+          ("klaro_lna_layout", "S12, mixer input to board input at the RFIN pad (dB)", "isolation_pad_{band}", 1)]
 
 
 def values(folder):

@@ -1,7 +1,7 @@
 IREF spread record
 ==================
 
-This file was made by model/spread.py (``make spread``) in a run started 2026-12-24 08:19 UTC, which took 6.0 minutes of wall time, on commit ac02136 with uncommitted changes to benches/board.spice, benches/fixture.spice, benches/isolation.sp, benches/model/gain.sp, benches/model/input.sp, benches/model/noise.sp, benches/model/output.sp, benches/model/tanh.sp, design/klaro_lna.spice, design/lna_core.spice, design/lna_tank.sch, benches/isolation_ip.sp, benches/isolation_sweep.sp, benches/pad.sp, benches/pad_src.sp, benches/reference.sp, design/rfin_pad.sch, design/rfin_pad.sym, design/src_pad.sch, design/src_pad.sym. It is edited through the script, not by hand.
+This file was made by model/spread.py (``make spread``) in a run started 2026-12-24 08:46 UTC, which took 7.4 minutes of wall time, on commit be3fb36 with uncommitted changes to benches/records/compression_transistors.sp, benches/records/noise_transistors.sp, benches/records/twotone_transistors.sp. It is edited through the script, not by hand.
 
 bias_ref is a beta multiplier. Today MN2 (four units, L 16 um) has a longer L than the diode MN1 (L 4 um) at equal W/L, so IREF rests on their threshold difference across R1 (rppd, w 2 um, l 9.5 um). The process corners move both thresholds together and do not show the spread of that difference, so this record draws it from the kit's global statistical models (mos_tt_stat and res_typ_stat). The textbook candidate has MN2 four times wider than MN1 at the same L of 4 um, and R1 of rppd (w 2 um, l 26.5 um) sized so that IREF at tt matches today's. It lives in benches/records/spread_textbook.spice only.
 

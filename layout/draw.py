@@ -8,6 +8,9 @@ LAYERS = {
 }
 LABEL = 25
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
+        ("Metal4", "Metal5"): "Via4"}
+ARRAY_VIA, ARRAY_PITCH, ARRAY_MARGIN = 0.19, 0.48, 0.06  # arrays over 3 x 3 need 0.29 space
 
 
 class Drawing:
@@ -42,10 +45,33 @@ class Drawing:
         self.layout.delete_cell(cell.cell_index())
         return box
 
-    def box(self, layer, x1, y1, x2, y2):
+    def box(self, layers, x1, y1, x2, y2):
+        """A box on one layer, or the same box on each of a list of layers."""
         box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.layer(layer)).insert(box)
+        for layer in [layers] if isinstance(layers, str) else layers:
+            self.top.shapes(self.layer(layer)).insert(box)
         return box
+
+    def cuts(self, bottom, top, x1, y1, x2, y2):
+        """Via arrays on a grid fixed to the cell, so that overlapping areas share their vias."""
+        first_x = -(-(x1 + ARRAY_MARGIN) // ARRAY_PITCH) * ARRAY_PITCH
+        first_y = -(-(y1 + ARRAY_MARGIN) // ARRAY_PITCH) * ARRAY_PITCH
+        for (lower, upper), cut in CUTS.items():
+            if METALS.index(lower) < METALS.index(bottom) or METALS.index(upper) > METALS.index(top):
+                continue
+            x = first_x
+            while x + ARRAY_VIA <= x2 - ARRAY_MARGIN + 1e-9:
+                y = first_y
+                while y + ARRAY_VIA <= y2 - ARRAY_MARGIN + 1e-9:
+                    self.box(cut, x, y, x + ARRAY_VIA, y + ARRAY_VIA)
+                    y += ARRAY_PITCH
+                x += ARRAY_PITCH
+
+    def poly_contact(self, x, y):
+        """A contact from poly to Metal1 centred at (x, y)."""
+        self.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box("Metal1", x - 0.13, y - 0.1, x + 0.13, y + 0.1)
 
     def via(self, bottom, top, x, y, columns=1, rows=1):
         """A via stack from bottom to top centred at (x, y)."""

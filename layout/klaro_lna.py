@@ -132,3 +132,18 @@ drawing.label("VDD", "Metal4", sum(VDD_TRUNK) / 2, CORE.y + 100.0)
 drawing.label("VSS", "Metal3", sum(VSS_TRUNK) / 2, CORE.y + 240.0)
 
 drawing.write(output)
+
+# WIRE RESISTANCE
+# Squares times sheet resistance: TopMetal1 0.018, TopMetal2 0.011, both 0.0068 ohm/sq with the TopVia2 array
+# between them, and 2.2 ohm a TopVia1 cut. A strap that collects current along its length counts half of it.
+#
+# route / part                              layers                 width um  length um  squares  ohm
+# SRC: bond on src_pad to lna_input's M1 sources
+#   pad and its strap (src_pad's table)     TopMetal1-2                                            0.013
+#   strap, pad to the bus's south end       TopMetal1-2            20.5      60.5       2.95     0.020
+#   strap beside the bus, collected         TopMetal1-2            20.5      110 / 2    2.68     0.018
+#   across onto the bus                     TopMetal1              110       4.6        0.04     0.001
+#   TopVia1 onto the bus, 520 cuts                                                                 0.004
+#   bus and source strips (lna_input's table, joined along its edge)                               0.010
+#   total                                                                                          0.066
+# RFIN: pad strap to the core's pin, TopMetal1-2, 12 um by 36 um, 0.02 ohm, ahead of lna_input's 0.85 ohm feed.

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Drawing
+from draw import CUTS, METALS, Drawing
 
 # PLATES
 FIXED_SIDE = 34.25
@@ -11,11 +11,6 @@ SWITCHED_SIDE = 35.9
 # GRID AND RULES
 VIA = 0.19
 VIA_PITCH = 0.41  # single column, 0.22 space
-ARRAY_PITCH = 0.48  # arrays over 3 x 3 need 0.29 space
-VIA_MARGIN = 0.06
-CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
-        ("Metal4", "Metal5"): "Via4"}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 # FLOORPLAN
 PLATE_MARGIN, PLATE_GAP = 0.6, 1.0  # the cmim PCell's Metal5 reaches 0.6 past the MIM
@@ -36,43 +31,16 @@ BAND_WIRE = (0.3, 0.8)
 drawing = Drawing("lna_tank")
 
 
-def box(layers, x1, y1, x2, y2):
-    for layer in [layers] if isinstance(layers, str) else layers:
-        drawing.box(layer, x1, y1, x2, y2)
-
-
-def cuts(bottom, top, x1, y1, x2, y2):
-    """Via arrays on a grid fixed to the cell, so that overlapping areas share their vias."""
-    for lower, upper in zip(STACK, STACK[1:]):
-        if STACK.index(lower) < STACK.index(bottom) or STACK.index(upper) > STACK.index(top):
-            continue
-        first_x = -(-(x1 + VIA_MARGIN) // ARRAY_PITCH) * ARRAY_PITCH
-        first_y = -(-(y1 + VIA_MARGIN) // ARRAY_PITCH) * ARRAY_PITCH
-        x = first_x
-        while x + VIA <= x2 - VIA_MARGIN + 1e-9:
-            y = first_y
-            while y + VIA <= y2 - VIA_MARGIN + 1e-9:
-                drawing.box(CUTS[lower, upper], x, y, x + VIA, y + VIA)
-                y += ARRAY_PITCH
-            x += ARRAY_PITCH
-
-
 def column(bottom, top, x, y1, y2):
     """A stripe 0.21 wide from bottom to top metal with one column of vias."""
-    levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
-    box(levels[:-1] if top == "Metal5" else levels, x - 0.105, y1, x + 0.105, y2)
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    drawing.box(levels[:-1] if top == "Metal5" else levels, x - 0.105, y1, x + 0.105, y2)
     count = int((y2 - y1 - 0.1 + 0.22) // VIA_PITCH)
     start = (y1 + y2) / 2 - (count * VIA_PITCH - 0.22) / 2
     for lower, upper in zip(levels, levels[1:]):
         for i in range(count):
             y = start + i * VIA_PITCH
             drawing.box(CUTS[lower, upper], x - VIA / 2, y, x + VIA / 2, y + VIA)
-
-
-def poly_contact(x, y):
-    drawing.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    drawing.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    drawing.box("Metal1", x - 0.13, y - 0.1, x + 0.13, y + 0.1)
 
 
 # CAPACITORS
@@ -102,8 +70,8 @@ for pair in range(2):
     gates.append(gate)
     drawing.box("GatPoly", ROW_X + 0.34, bridge, ROW_X + 0.47 + (FINGERS - 1) * FINGER_PITCH, bridge + 0.3)
     for k in range(FINGERS):
-        poly_contact(ROW_X + 0.405 + k * FINGER_PITCH, gate)
-    box("Metal1", ROW_X, gate - 0.1, STRAP[1], gate + 0.1)
+        drawing.poly_contact(ROW_X + 0.405 + k * FINGER_PITCH, gate)
+    drawing.box("Metal1", ROW_X, gate - 0.1, STRAP[1], gate + 0.1)
 
     for k in range(FINGERS + 1):
         x = ROW_X + 0.15 + k * FINGER_PITCH
@@ -122,17 +90,17 @@ if buses[-1] + BUS_HEIGHTS[-1] > SWITCHED_TOP - 1.0:
 # East of the spine the buses stay on Metal1 and Metal2: Metal3 and Metal4 under the switched plate added
 # 17 fF from XT to VSS.
 for y, height in zip(buses, BUS_HEIGHTS):
-    box(["Metal1", "Metal2"], SPINE[0], y, ROW_RIGHT, y + height)
-    cuts("Metal1", "Metal2", SPINE[0], y, ROW_RIGHT, y + height)
+    drawing.box(["Metal1", "Metal2"], SPINE[0], y, ROW_RIGHT, y + height)
+    drawing.cuts("Metal1", "Metal2", SPINE[0], y, ROW_RIGHT, y + height)
     drawing.pcell("ptap1", ROW_X, y + 0.5, w=f"{ROW_RIGHT - ROW_X:.2f}u", l=f"{height - 1.0:.2f}u")
 
 # The spine's Metal2 stops 0.7 short of the BAND wire: the kit's deck asks 0.6 beside lines wider than
 # 10 um over a run above 10 um.
-box(["Metal1", "Metal3", "Metal4"], SPINE[0], 0.0, SPINE[1], TOP)
-box("Metal2", SPINE[0], BAND_WIRE[1] + 0.7, SPINE[1], TOP)
-cuts("Metal1", "Metal3", SPINE[0], BAND_WIRE[1] + 0.7, SPINE[1], TOP)
-cuts("Metal3", "Metal4", SPINE[0], 0.0, SPINE[1], TOP)
-cuts("Metal4", "Metal5", SPINE[0], 0.0, SPINE[1], FIXED_EDGE)
+drawing.box(["Metal1", "Metal3", "Metal4"], SPINE[0], 0.0, SPINE[1], TOP)
+drawing.box("Metal2", SPINE[0], BAND_WIRE[1] + 0.7, SPINE[1], TOP)
+drawing.cuts("Metal1", "Metal3", SPINE[0], BAND_WIRE[1] + 0.7, SPINE[1], TOP)
+drawing.cuts("Metal3", "Metal4", SPINE[0], 0.0, SPINE[1], TOP)
+drawing.cuts("Metal4", "Metal5", SPINE[0], 0.0, SPINE[1], FIXED_EDGE)
 
 # INVERTER AND PULL-UP
 inverter_x, pull_up_x, tap_x = ROW_RIGHT + 4.1, ROW_RIGHT + 1.6, ROW_RIGHT + 5.7
@@ -151,8 +119,8 @@ drawing.box("NWell", pull_up_x - 0.31, pmos_y - 0.31, tap_x + 1.24, pmos_y + 2.3
 # inverter gate and BAND
 drawing.box("GatPoly", inverter_x + 0.34, nmos_y + 1.18, inverter_x + 0.47, pmos_y - 0.18)
 drawing.box("GatPoly", inverter_x + 0.34, link_y - 0.15, band_x + 0.15, link_y + 0.15)
-poly_contact(band_x, link_y)
-box(["Metal1", "Metal2"], band_x - 0.16, link_y - 0.16, band_x + 0.16, link_y + 0.16)
+drawing.poly_contact(band_x, link_y)
+drawing.box(["Metal1", "Metal2"], band_x - 0.16, link_y - 0.16, band_x + 0.16, link_y + 0.16)
 drawing.box("Via1", band_x - VIA / 2, link_y - VIA / 2, band_x + VIA / 2, link_y + VIA / 2)
 drawing.box("Metal2", band_x - 0.15, BAND_WIRE[0], band_x + 0.15, link_y)
 drawing.box("Metal2", 0.0, BAND_WIRE[0], band_x + 0.15, BAND_WIRE[1])
@@ -163,7 +131,7 @@ drawing.box("Metal1", STRAP[0], gates[0] - 0.1, STRAP[1], link_y + 0.1)
 drawing.box("Metal1", inverter_x + 0.07, nmos_y + 1.0, inverter_x + 0.23, pmos_y)
 drawing.box("Metal1", STRAP[0], link_y - 0.1, inverter_x + 0.23, link_y + 0.1)
 drawing.box("GatPoly", pull_up_x + 0.34, link_y - 0.15, pull_up_x + 0.84, pmos_y - 0.18)
-poly_contact(pull_up_x + 0.59, link_y)
+drawing.poly_contact(pull_up_x + 0.59, link_y)
 
 # pull-up drain to the switched plate
 column("Metal1", "Metal5", pull_up_x + 0.15, pmos_y, pmos_y + 2.0)
@@ -175,17 +143,17 @@ for x in (pull_up_x + 0.95, inverter_x + 0.58):
 drawing.box("Metal1", tap_x + 0.08, pmos_y + 1.7, tap_x + 0.92, rail[0] + 0.1)
 drawing.box("Metal2", vdd_pin[0], rail[0], vdd_pin[1], rail[1])
 drawing.box("Metal3", vdd_pin[0], min(rail[0], TOP - 3.2), vdd_pin[1], TOP)
-cuts("Metal1", "Metal3", vdd_pin[0], rail[0], vdd_pin[1], rail[1])
+drawing.cuts("Metal1", "Metal3", vdd_pin[0], rail[0], vdd_pin[1], rail[1])
 
 # inverter source to VSS through the top bus
 tie = (inverter_x - 0.1, nmos_y - 1.6, inverter_x + 1.7, nmos_y - 0.8)
 drawing.box("Metal1", inverter_x + 0.58, tie[3] - 0.1, inverter_x + 0.74, nmos_y)
-box(["Metal1", "Metal2"], *tie)
-cuts("Metal1", "Metal3", *tie)
+drawing.box(["Metal1", "Metal2"], *tie)
+drawing.cuts("Metal1", "Metal3", *tie)
 drawing.box("Metal3", ROW_RIGHT + 0.2, tie[1] - 0.1, tie[2] + 0.1, tie[3] + 0.1)
 drawing.box("Metal3", ROW_RIGHT + 0.2, tie[1] - 0.1, ROW_RIGHT + 1.2, buses[-1] + 1.0)
 drawing.box("Metal3", ROW_RIGHT - 2.0, buses[-1], ROW_RIGHT + 1.2, buses[-1] + 1.0)
-cuts("Metal2", "Metal3", ROW_RIGHT - 2.0, buses[-1], ROW_RIGHT, buses[-1] + 1.0)
+drawing.cuts("Metal2", "Metal3", ROW_RIGHT - 2.0, buses[-1], ROW_RIGHT, buses[-1] + 1.0)
 
 # PINS
 drawing.label("OUT", "TopMetal1", 1.5, 18.0)

@@ -26,7 +26,9 @@ def run(corner):
                "--at", "kbond=" + ",".join(COUPLINGS), "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{corner}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    # signoff sim also exits non-zero when a coupled run misses a row, which is what this record looks for, so only
+    # an exit with no missed row, or a run folder that the measurement cannot read, fails the record.
+    if done.returncode != 0 and "missed" not in done.stdout:
         raise MeasureError(f"the ac bench at {corner} failed; see {OUT / f'{corner}.log'}")
     figures = {}
     for coupling in COUPLINGS:
@@ -52,13 +54,22 @@ def write_report(started, results):
     table = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
     table += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows] + [rule]
 
-    worst = {corner: max(max(values["s11_l2_db"], values["s11_l1_db"]) for coupling, values in figures.items()
-                         if coupling != "0") for corner, figures in results.items()}
-    misses = [f"{corner} at {worst[corner]:.1f} dB against the {S11_LIMITS[corner]:g} dB limit"
-              for corner in results if worst[corner] > S11_LIMITS[corner]]
-    verdict = ("Coupled up to k = 0.2, S11 holds the specification's limit at both corners."
-               if not misses else "Coupled up to k = 0.2, S11 misses the specification's limit at " +
-               " and ".join(misses) + ".")
+    def worst(values):
+        return max(values["s11_l2_db"], values["s11_l1_db"])
+
+    holding = [coupling for coupling in COUPLINGS
+               if all(worst(figures[coupling]) <= S11_LIMITS[corner] for corner, figures in results.items())]
+    largest = max(holding, key=float) if holding else None
+    verdict = (f"S11 holds the specification's limits at both corners up to k = {largest}"
+               if largest else "S11 misses the specification's limits even uncoupled")
+    misses = [f"{worst(figures[coupling]):.1f} dB at {corner}, k = {coupling}" for corner, figures in results.items()
+              for coupling in COUPLINGS if worst(figures[coupling]) > S11_LIMITS[corner]]
+    verdict += ("." if not misses else ", and misses them at " + " and ".join(misses) + ".")
+    rising = all(worst(figures[low]) < worst(figures[high]) for figures in results.values()
+                 for low, high in zip(COUPLINGS, COUPLINGS[1:]))
+    trend = ("S11 worsens at every step of k, as gm·(Ls - M)/Ctot says: the mutual inductance takes M from Ls in "
+             "the input's real part." if rising else "S11 does not worsen at every step of k, against gm·(Ls - M)/Ctot; "
+             "the run needs a look before the bonding rule rests on it.")
 
     text = [
         "Bond-wire coupling record",
@@ -73,9 +84,8 @@ def write_report(started, results):
         "",
         *table,
         "",
-        verdict + " The mutual inductance takes M from Ls in the input's real part, gm·(Ls - M)/Ctot, so S11 "
-        "worsens as k grows while the gain rises. The pads are therefore placed on perpendicular edges, and the "
-        "bonding rule in the datasheet keeps the two wires at right angles.",
+        f"{verdict} {trend} The pads are therefore placed on perpendicular edges, and the bonding rule in the "
+        "datasheet keeps the two wires at right angles.",
         "",
     ]
     REPORT.write_text("\n".join(text))

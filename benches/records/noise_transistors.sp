@@ -2,7 +2,6 @@
 * As the noise bench, over the wider span of the model's record.
 .include header.spice
 .include cells.spice
-.include design/klaro_lna.spice
 .include benches/board.spice
 .include benches/fixture.spice
 .param band=0 f0=1.2276e9

@@ -3,7 +3,6 @@
 .param band=0 f0=1.2276e9 level=-35
 .include header.spice
 .include cells.spice
-.include design/klaro_lna.spice
 .include benches/board.spice
 .include benches/fixture.spice
 .param tone={sqrt(0.4 * pwr(10, level / 10))}

@@ -107,8 +107,9 @@ a tied NWell). src_pad carries the PMOS junction alone. Each junction is a drain
 budget. The shunt at RFIN is 84.5 fF at tt with a Q above 4·10⁵, and at SRC 60.4 fF (drawn blocks table below).
 
 No model here covers snapback or forward conduction at discharge currents, so no HBM or CDM level is simulated or
-claimed. A discharge from a pad to VDD relies on the chip's supply clamp. At the input 1 dB compression point RFIN
-swings about ±0.13 V around VG (about 0.55 V), well inside the junctions' reverse range.
+claimed. A discharge from a pad to VDD relies on the chip's supply clamp. RFIN rests at VG (0.53 to 0.58 V at
+tt), and the plan's estimate of its swing at the input 1 dB compression point, about ±0.13 V, keeps both junctions
+in reverse bias. That swing was not simulated here.
 
 Bonding rule
 ------------

@@ -4,8 +4,8 @@ Design review
 The plan was read against the requirements before any design work, by reviewers with no part in it. They worked
 concrete cases by hand and from the kit and ngspice sources, without circuit simulation. A second reading of the plan
 later added two cases on layout and extraction (rows 9 and 10). Each case below held for the plan. The last column
-names the test or run that covers it now. "The sign-off run" is the whole CI run of 2026-12-24 on a clean clone,
-which simulates the extracted core at every corner.
+names the test or run that covers it now. "The sign-off run" is the whole CI run of commit a28791b on 2026-12-24 on
+a clean clone, which simulates one extraction of the whole IP at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -33,9 +33,10 @@ which simulates the extracted core at every corner.
      - serious
      - M1 is 20 repeated rfmode=1 instances, 2 Ω in parallel. The extracted run must carry the same resistance or
        list the difference.
-     - The noise bench, which prints the gate-resistance share of the output noise: 7.9% in L2 and 9.1% in L1 at
-       tt on the schematic (``signoff sim signoff/klaro_lna.toml noise --corner tt --schematic``, 2026-12-24),
-       2.2% and 2.1% on the extraction (the sign-off run). The difference is the listed margin rg_share.
+     - The noise bench, which prints the gate-resistance share of the output noise: 9.1% in L2 and 10.2% in L1 at
+       tt on the schematic (``signoff sim signoff/klaro_lna.toml noise --corner tt --schematic``, 2026-12-24
+       09:00 UTC), 2.3% and 2.0% on the extraction (the sign-off run). The datasheet lists the difference as an NF
+       margin.
    * - 4
      - With the start-up cut, M1 carries under 1 µA at 30 and 100 µs, so a plain settle figure reads 0%. A PWL
        supply with no dc value solves the operating point at 0 V.
@@ -121,16 +122,17 @@ with small ngspice and KLayout trials. The numbers follow the review.
        extracted NF is optimistic.
      - minor
      - Cext tuned on the extraction. The gate-resistance share printed on both netlists and the difference listed.
-     - The noise bench on both netlists. The datasheet lists the difference as an NF margin (0.26 dB in L2,
-       0.32 dB in L1): 2.2% and 2.1% extracted in the sign-off run, 7.9% and 9.1% on the schematic
-       (``signoff sim signoff/klaro_lna.toml noise --corner tt --schematic``, 2026-12-24).
+     - The noise bench on both netlists. The datasheet lists the difference as an NF margin (0.31 dB in L2,
+       0.38 dB in L1): 2.3% and 2.0% extracted in the sign-off run, 9.1% and 10.2% on the schematic
+       (``signoff sim signoff/klaro_lna.toml noise --corner tt --schematic``, 2026-12-24 09:00 UTC).
    * - 12
      - Extraction has no wire resistance. 1 Ω in SRC moves the L2 input reactance by about 7 Ω, and each ohm in
        series with the switched tank plate costs about 0.34 dB of L2 gain.
      - minor
      - SRC, the gate feed, the switch returns and OUT drawn wide, with their resistance estimated from squares.
-     - The WIRE RESISTANCE tables at the end of each layout script: SRC bus 0.068 Ω, Cext switch return 0.114 Ω,
-       tank switch return 0.132 Ω, OUT 0.063 Ω in lna_input, 0.020 Ω in lna_tank and 0.010 Ω across the core.
+     - The WIRE RESISTANCE tables at the end of each layout script: SRC 0.066 Ω from its pad to M1's sources,
+       Cext switch return 0.114 Ω, tank switch return 0.133 Ω, OUT 0.063 Ω in lna_input, 0.020 Ω in lna_tank and
+       0.010 Ω across the core.
    * - 13
      - A 5,000-step transient took 27.4 s with M1 as 160 extracted fingers against 3.5 s as 20 instances.
      - minor
@@ -138,7 +140,8 @@ with small ngspice and KLayout trials. The numbers follow the review.
      - The first clean-clone runs took 26.6 and 32.7 minutes, because the extracted IIP3 transient (12 minutes)
        started behind the 14 start-up transients. With KLU in the transient decks (20 to 30% faster, same
        figures) and the configurations and tests run side by side, the run of commit e6ec561 took 23.0 minutes
-       with the model bench and its fault included.
+       with the model bench and its fault included. The sign-off run on the whole drawn IP, nine configurations
+       side by side, took 17.6 minutes.
    * - 14
      - Once lna_core has its layout key, the iip3 bench runs on the extraction, while the row's reason named a
        schematic run.
@@ -150,9 +153,10 @@ with small ngspice and KLayout trials. The numbers follow the review.
      - minor
      - The model bench prints the model's own peak gain and frequency, and the fault fails a row the refit cannot
        follow.
-     - The fault ref_resistor (R1 of bias_ref at half its width) moves the model's own peak gain by -2.3 dB (L2)
-       and -2.5 dB (L1) at tt while gain_err stays under 0.04 dB, and fails gain_l2 at ss_hot (17.58 dB) in every
-       sign-off run. doc/failures.rst has the record.
+     - The fault ref_resistor (R1 of bias_ref at half its width) moved the model's own peak gain by -2.3 dB (L2)
+       and -2.5 dB (L1) at tt while gain_err stayed under 0.04 dB, in the record on the extracted core with bias_ref
+       as a schematic (doc/failures.rst). It fails gain_l2 at ss_hot in every sign-off run, 17.73 dB on the whole
+       extracted IP.
 
 Third round
 -----------

@@ -16,7 +16,7 @@ with its own RFIN and SRC bond pads and their ESD junctions in the match. The da
 | bias settle 20 µs after the ramp, L2 / L1 (≤ 5%) | < 1e-6 | < 2e-6 | < 3e-6 | < 1e-6 |
 | VG overshoot after a 2 µA step, L2 / L1 (≤ 10%) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | supply power, L2 / L1 (≤ 7.2 mW at tt) | 5.81 / 3.14 | 5.00 / 2.69 | 5.25 / 2.84 | 6.33 / 3.41 |
-| model peak gain against the transistors, L2 / L1 (≤ 1 dB) | 0.012 / 0.008 | 0.124 / 0.131 | 0.137 / 0.157 | 0.172 / 0.158 |
+| model peak gain against the transistors, L2 / L1 (≤ 1 dB) | 0.011 / 0.008 | 0.124 / 0.131 | 0.137 / 0.157 | 0.172 / 0.158 |
 | IIP3, two tones of -35 dBm, L2 / L1 (≥ -15 dBm at tt, stretch) | -3.2 / -6.1 | | | |
 | IIP3 from the swept two-tone's 3:1 line, L2 / L1 (records) | -4.9 / -5.2 dBm | | | |
 | input 1 dB compression, L2 / L1 (records) | -18.1 / -17.5 dBm | | | |
@@ -26,10 +26,10 @@ make check      # the test command: tests, rule script and signoff run on every 
 make records    # long records on the model and the transistors, outside CI, into doc/records.rst
 ```
 
-The table comes from one clean-clone run of `.ci/run` (commit CI_COMMIT, 2026-12-24, CI_TIME on this machine's 8
+The table comes from one clean-clone run of `.ci/run` (commit a28791b, 2026-12-24, 17 minutes 36 seconds on this machine's 8
 cores), in which every configuration ended SIGNOFF PASS. Every bench runs on one Magic extraction of the whole IP
 (capacitance only), pads and bias_ref included, so no row is met on a schematic. Ten mismatch samples at tt kept gain
-within 21.90 to 22.40 dB (L2) and 21.04 to 21.71 dB (L1) and S11 at or below -11.9 dB. The datasheet's full tables
+within 21.90 to 22.39 dB (L2) and 21.04 to 21.71 dB (L1) and S11 at or below -11.9 dB. The datasheet's full tables
 (doc/results.rst) come from the same run. The two rows marked records, the datasheet's curves and its compression and
 swept two-tone figures come from the records run of 2026-12-24 08:45 UTC on the transistors and the model
 (doc/records.rst, with its misses: the model's IIP3 lies 4.5 dB and 4.3 dB below the transistors'). doc/spread.rst,
@@ -58,8 +58,8 @@ Each fault is a patch in tests/faults that signoff applies to a copy before it r
 |---|---|---|
 | startup_cut | bias_ref's start-up device drains an open node in place of the mirror gate, in the schematic and the layout | settle_l2: 100% at every corner |
 | ref_resistor | R1 of bias_ref drawn 1 µm wide in place of 2 µm, in the schematic and the layout | gain_l2: 17.73 dB at ss_hot; bias_ref's own iref row catches it too (about 11 µA against 18.8 µA) |
-| out_over_rfin | an OUT strap on TopMetal2 laid over lna_input's RFIN gate bus, which passes DRC and LVS | lna_core's isolation_l1: -28.5 dB at ss_hot |
-| rfin_pad_stack | the RFIN pad drawn with the bondpad PCell's default stack down to Metal1, with no room for the shield, which passes DRC and LVS | rfin_pad's pad_c_l1: 112.6 to 121.7 fF against 100 fF |
+| out_over_rfin | an OUT strap on TopMetal2 laid over lna_input's RFIN gate bus, which passes DRC and LVS | lna_core's isolation_l1: -28.7 dB at ss_hot |
+| rfin_pad_stack | the RFIN pad drawn with the bondpad PCell's default stack down to Metal1, with no room for the shield, which passes DRC and LVS | rfin_pad's pad_c_l1: 112.6 to 121.7 fF against 100 fF at every corner |
 
 ## Sign-off
 

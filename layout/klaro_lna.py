@@ -35,11 +35,6 @@ def core(x1, y1, x2, y2):
     return pya.DBox(x1, y1, x2, y2).moved(CORE)
 
 
-def boxes(layers, box):
-    for layer in layers:
-        drawing.box(layer, box.left, box.bottom, box.right, box.top)
-
-
 def via_columns(layer, x1, y1, x2, y2, size, pitch, enclosure):
     """A regular array of square cuts inside a box, at least enclosure from its edges."""
     x = x1 + enclosure
@@ -59,8 +54,8 @@ ref_labels = place("bias_ref", REF)
 # RFIN
 # TopMetal2 and TopMetal1 from the pad strap to the core's pin, 8 um wide where they meet the core.
 strap = RFIN_PAD * pya.DBox(65.5, 31.5, PAD[0], 43.5)
-boxes(["TopMetal1", "TopMetal2"], pya.DBox(strap.left, strap.bottom, CORE.x - 4.0, strap.top))
-boxes(["TopMetal1", "TopMetal2"], pya.DBox(CORE.x - 6.0, CORE.y + RFIN_PIN[0], CORE.x + 3.5, CORE.y + RFIN_PIN[1]))
+drawing.box(["TopMetal1", "TopMetal2"], strap.left, strap.bottom, CORE.x - 4.0, strap.top)
+drawing.box(["TopMetal1", "TopMetal2"], CORE.x - 6.0, CORE.y + RFIN_PIN[0], CORE.x + 3.5, CORE.y + RFIN_PIN[1])
 via_columns("TopVia2", strap.right, strap.bottom, CORE.x - 4.0, strap.top, 0.9, 1.96, 0.5)
 
 # SRC
@@ -69,7 +64,7 @@ via_columns("TopVia2", strap.right, strap.bottom, CORE.x - 4.0, strap.top, 0.9, 
 src = SRC_PAD * pya.DBox(65.5, 27.0, PAD[0], 48.0)
 top_of_strap = CORE.y + 180.0
 # Its east edge stops 0.5 um short of the core, 2.1 um from the TopMetal1 over lna_input's CCAS plate.
-boxes(["TopMetal1", "TopMetal2"], pya.DBox(SRC_STRAP[0], src.top - 1.0, SRC_STRAP[1] - 0.5, top_of_strap))
+drawing.box(["TopMetal1", "TopMetal2"], SRC_STRAP[0], src.top - 1.0, SRC_STRAP[1] - 0.5, top_of_strap)
 via_columns("TopVia2", SRC_STRAP[0], src.top, SRC_STRAP[1] - 0.5, top_of_strap, 0.9, 1.96, 0.5)
 drawing.box("TopMetal1", SRC_STRAP[1] - 1.0, CORE.y + 54.5, CORE.x + 3.56, CORE.y + 164.5)
 via_columns("TopVia1", CORE.x, CORE.y + 54.92, CORE.x + 3.3, CORE.y + 164.08, 0.42, 0.84, 0.1)

@@ -26,15 +26,15 @@ make check      # the test command: tests, rule script and signoff run on every 
 make records    # long records on the model and the transistors, outside CI, into doc/records.rst
 ```
 
-The table comes from one clean-clone run of `.ci/run` (commit a28791b, 2026-12-24, 17 minutes 36 seconds on this machine's 8
-cores), in which every configuration ended SIGNOFF PASS. Every bench runs on one Magic extraction of the whole IP
-(capacitance only), pads and bias_ref included, so no row is met on a schematic. Ten mismatch samples at tt kept gain
-within 21.90 to 22.39 dB (L2) and 21.04 to 21.71 dB (L1) and S11 at or below -11.9 dB. The datasheet's full tables
-(doc/results.rst) come from the same run. The two rows marked records, the datasheet's curves and its compression and
-swept two-tone figures come from the records run of 2026-12-24 08:45 UTC on the transistors and the model
-(doc/records.rst, with its misses: the model's IIP3 lies 4.5 dB and 4.3 dB below the transistors'). doc/spread.rst,
-doc/coupling.rst, doc/crossings.rst and doc/failures.rst name their own runs. A second clean-clone run, on commit 22b8e41, gave the same
-figures in 13 minutes 23 seconds.
+The table comes from one clean-clone run of `.ci/run` (commit a28791b, 2026-12-24, 17 minutes 36 seconds on this
+machine's 8 cores), in which every configuration ended SIGNOFF PASS. Every bench runs on one Magic extraction of the
+whole IP (capacitance only), pads and bias_ref included, so no row is met on a schematic. Ten mismatch samples at tt
+kept gain within 21.90 to 22.39 dB (L2) and 21.04 to 21.71 dB (L1) and S11 at or below -11.9 dB. The datasheet's full
+tables (doc/results.rst) come from the same run. The two rows marked records, the datasheet's curves and its
+compression and swept two-tone figures come from the records run of 2026-12-24 08:45 UTC on the transistors and the
+model (doc/records.rst, with its misses: the model's IIP3 lies 4.5 dB and 4.3 dB below the transistors').
+doc/spread.rst, doc/coupling.rst, doc/crossings.rst and doc/failures.rst name their own runs. A second clean-clone
+run, on commit 22b8e41, gave the same figures in 13 minutes 23 seconds.
 
 Our own aims beyond the limits are missed in two places, each after three recorded attempts (doc/failures.rst):
 S11 reads -12.4 dB at tt and -10.5 dB at ff_cold against the -15 and -12 dB we aimed at, and the L1 gain at tt reads

@@ -70,20 +70,20 @@ sim: netlists layout model venv
 # Run once outside CI before the corners close, and record the result in doc/crossings.rst.
 crossings: netlists venv
 	@for corner in $(CROSSINGS); do for bench in ac noise sp startup function; do \
-		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \
+		signoff sim records/crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \
 	done; done
 
 # Long records on the model, outside CI. Results go to doc/records.rst, the curves to build/records.
 records: netlists layout model venv
-	$(PYTHON) model/records.py
+	$(PYTHON) records/records.py
 
 # IREF's spread over the kit's statistical models, and the whole amplifier at its extremes, into doc/spread.rst.
 spread: netlists layout venv
-	$(PYTHON) model/spread.py
+	$(PYTHON) records/spread.py
 
 # The ac bench with the RFIN and Ls bond wires coupled, into doc/coupling.rst.
 coupling: netlists layout venv
-	$(PYTHON) model/coupling.py
+	$(PYTHON) records/coupling.py
 
 # The datasheet's plots, from the last records run.
 plots: $(VENV)/.plots

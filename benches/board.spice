@@ -7,7 +7,7 @@
 * The last lbond of Lg is the RFIN bond wire, coupled to the Ls bond wire by k. Both wires are written from the
 * board to the chip, so a positive k is two wires laid side by side (about 0.45 for 1 mm wires 100 um apart).
 * Pads on perpendicular edges keep k near 0, its default.
-.subckt board IN RFIN SRC LSGND f0=1.2276e9 cm=47p lg=12.75n lbond=0.9n ls=0.95n q=30 k=0 noisy=1
+.subckt board IN RFIN SRC LSGND f0=1.2276e9 cm=47p lg=13.23n lbond=0.9n ls=1.12n q=30 k=0 noisy=1
 CM IN NG {cm}
 LG NG NGR {lg - lbond}
 RLG NGR NB {6.283185307*f0*lg/q} noisy={noisy}
@@ -17,13 +17,13 @@ LS NSR SRC {ls}
 KB LB LS {k}
 .ends board
 
-.subckt bond_wire SRC LSGND f0=1.2276e9 ls=0.95n q=30 noisy=1
+.subckt bond_wire SRC LSGND f0=1.2276e9 ls=1.12n q=30 noisy=1
 LS SRC NSR {ls}
 RLS NSR LSGND {6.283185307*f0*ls/q} noisy={noisy}
 .ends bond_wire
 
 * TANK INDUCTOR
-.subckt tank_inductor VDD OUT f0=1.2276e9 lt=4n q=8
+.subckt tank_inductor VDD OUT f0=1.2276e9 lt=4.6n q=8
 LT VDD NT {lt}
 RLT NT OUT {6.283185307*f0*lt/q}
 .ends tank_inductor

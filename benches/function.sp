@@ -2,9 +2,10 @@
 .include design/klaro_lna.spice
 .include benches/board.spice
 .include benches/fixture.spice
-.param band=0 f0=1.2276e9
+.param band=0 l5=0 f0=1.2276e9
 * KLU solves the extracted core's transient 20 to 30% faster than the sparse solver, with the same figures.
-.options klu
+* Trapezoidal integration, because gear's numerical damping took 0.2 to 0.4 dB off the tank's tone gain.
+.options klu method=trap
 VDD vdd 0 {vdd}
 V1 emf 0 dc 0 sin(0 1m {f0})
 RS emf in 50
@@ -27,5 +28,15 @@ tran 20p 30n 0 20p
 let v_out = v(out)
 let v_emf = v(emf)
 wrdata function_l1.dat v_out v_emf
+
+* L5
+alterparam band=0
+alterparam l5=1
+alterparam f0=1.17645e9
+reset
+tran 20p 30n 0 20p
+let v_out = v(out)
+let v_emf = v(emf)
+wrdata function_l5.dat v_out v_emf
 .endc
 .end

@@ -1,10 +1,12 @@
 * klaro_lna alone: reverse transmission from the mixer input to the board input at the RFIN pad, each band state
 * Both ports see 50 ohm, so S12 = 2 v(in) for 1 V behind port 2.
 .include benches/board.spice
-.param band=0 f0=1.2276e9
+.param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}
 EBAND bandsrc 0 vdd 0 {band}
 RBAND bandsrc band 1k
+EL5 l5src 0 vdd 0 {l5}
+RL5 l5src l5 1k
 
 * PORTS, BOARD AND LOADS
 RS in 0 50
@@ -15,7 +17,7 @@ XMIX out mixer_gm
 CBLOCK out port2 1u
 R2 port2 emf2 50
 V2 emf2 0 dc 0 ac 1
-XDUT rfin src out band vdd 0 klaro_lna
+XDUT rfin src out band l5 vdd 0 klaro_lna
 
 .include benches/isolation_sweep.sp
 .end

@@ -4,7 +4,7 @@
 .include design/klaro_lna.spice
 .include benches/board.spice
 .include benches/fixture.spice
-.param band=0 f0=1.2276e9
+.param band=0 l5=0 f0=1.2276e9
 * KLU solves the extracted core's transient 20 to 30% faster than the sparse solver, with the same figures.
 .options klu
 VDD vdd 0 {vdd}
@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 
 * L2
-tran 0.1n 300n 0 0.1n
+tran 0.1n 200n 0 0.1n
 let v_vg = v(xdut.xcore.vg)
 wrdata loop_l2.dat v_vg
 
@@ -29,8 +29,17 @@ wrdata loop_l2.dat v_vg
 alterparam band=1
 alterparam f0=1.57542e9
 reset
-tran 0.1n 300n 0 0.1n
+tran 0.1n 200n 0 0.1n
 let v_vg = v(xdut.xcore.vg)
 wrdata loop_l1.dat v_vg
+
+* L5
+alterparam band=0
+alterparam l5=1
+alterparam f0=1.17645e9
+reset
+tran 0.1n 200n 0 0.1n
+let v_vg = v(xdut.xcore.vg)
+wrdata loop_l5.dat v_vg
 .endc
 .end

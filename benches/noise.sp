@@ -5,7 +5,7 @@
 .include design/klaro_lna.spice
 .include benches/board.spice
 .include benches/fixture.spice
-.param band=0 f0=1.2276e9
+.param band=0 l5=0 f0=1.2276e9
 .options sparse
 VDD vdd 0 {vdd}
 V1 emf 0 dc 0 ac 1
@@ -35,5 +35,18 @@ let inoise = inoise_spectrum
 let onoise = onoise_spectrum
 wrdata noise_l1.dat inoise onoise
 write noise_l1.raw
+destroy all
+
+* L5
+alterparam band=0
+alterparam l5=1
+alterparam f0=1.17645e9
+reset
+noise v(out) v1 lin 21 1.16622e9 1.18668e9 1
+setplot noise1
+let inoise = inoise_spectrum
+let onoise = onoise_spectrum
+wrdata noise_l5.dat inoise onoise
+write noise_l5.raw
 .endc
 .end

@@ -2,7 +2,7 @@
 .include design/klaro_lna.spice
 .include benches/board.spice
 .include benches/fixture.spice
-.param band=0 f0=1.2276e9
+.param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}
 V1 in 0 dc 0 ac 1 portnum 1 z0 50
 * port 2 sits on the mixer input behind a DC block, with the mixer load still in place
@@ -21,5 +21,13 @@ reset
 sp dec 40 1e8 1e10
 let Rbase = 50
 wrs2p sp_l1.s2p
+
+alterparam band=0
+alterparam l5=1
+alterparam f0=1.17645e9
+reset
+sp dec 40 1e8 1e10
+let Rbase = 50
+wrs2p sp_l5.s2p
 .endc
 .end

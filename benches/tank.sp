@@ -1,10 +1,12 @@
 * lna_tank alone: bank admittance at OUT in each band state, OUT held at the supply as the tank inductor holds it
-.param band=0 f0=1.2276e9
+.param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}
 EBAND bandsrc 0 vdd 0 {band}
 RBAND bandsrc band 1k
+EL5 l5src 0 vdd 0 {l5}
+RL5 l5src l5 1k
 VOUT out 0 dc {vdd} ac 1
-XDUT band out vdd 0 lna_tank
+XDUT band l5 out vdd 0 lna_tank
 
 .control
 set wr_singlescale
@@ -24,5 +26,15 @@ ac lin 21 1.56519e9 1.58565e9
 let y_re = real(-i(vout))
 let y_im = imag(-i(vout))
 wrdata tank_l1.dat y_re y_im
+
+* L5, with BAND low
+alterparam band=0
+alterparam l5=1
+alterparam f0=1.17645e9
+reset
+ac lin 21 1.16622e9 1.18668e9
+let y_re = real(-i(vout))
+let y_im = imag(-i(vout))
+wrdata tank_l5.dat y_re y_im
 .endc
 .end

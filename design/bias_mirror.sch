@@ -5,44 +5,95 @@ V {}
 S {}
 E {}
 C {iopin.sym} 1100 -230 0 1 {name=p1 lab=IREF}
-C {opin.sym} 1720 -200 0 0 {name=p2 lab=VG}
-C {opin.sym} 1960 -160 0 0 {name=p3 lab=VCAS}
-C {ipin.sym} 20 -230 0 0 {name=p4 lab=BAND}
+C {opin.sym} 1920 -200 0 0 {name=p2 lab=VG}
+C {opin.sym} 2220 -160 0 0 {name=p3 lab=VCAS}
+C {ipin.sym} -700 -420 0 0 {name=p4 lab=BAND}
 C {iopin.sym} 0 -600 0 1 {name=p5 lab=VDD}
 C {iopin.sym} 0 280 0 1 {name=p6 lab=VSS}
-N 0 -600 140 -600 {lab=VDD}
-N 140 -600 450 -600 {lab=VDD}
+C {ipin.sym} -700 -230 0 0 {name=p7 lab=L5}
+N 0 -600 450 -600 {lab=VDD}
 N 450 -600 800 -600 {lab=VDD}
 N 800 -600 1020 -600 {lab=VDD}
 N 1020 -600 1240 -600 {lab=VDD}
 N 1240 -600 1440 -600 {lab=VDD}
 N 1440 -600 1640 -600 {lab=VDD}
-N 1640 -600 1880 -600 {lab=VDD}
-N 0 280 140 280 {lab=VSS}
-N 140 280 800 280 {lab=VSS}
+N 1640 -600 1860 -600 {lab=VDD}
+N 1860 -600 2140 -600 {lab=VDD}
+N 0 280 800 280 {lab=VSS}
 N 800 280 1020 280 {lab=VSS}
 N 1020 280 1380 280 {lab=VSS}
 N 1380 280 1540 280 {lab=VSS}
-N 1540 280 1880 280 {lab=VSS}
+N 1540 280 2140 280 {lab=VSS}
 
-T {BAND SWITCH} 20 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -300 0 0 {name=MINVP w=1u l=0.13u ng=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -160 0 0 {name=MINVN w=0.5u l=0.13u ng=1}
-N 140 -300 140 -330 {lab=VDD}
-N 140 -330 140 -600 {lab=VDD}
-N 140 -160 140 -130 {lab=VSS}
-N 140 -130 140 280 {lab=VSS}
-N 100 -300 100 -230 {lab=BAND}
-N 100 -230 100 -160 {lab=BAND}
-N 20 -230 60 -230 {lab=BAND}
-N 60 -230 100 -230 {lab=BAND}
-N 140 -270 140 -230 {lab=BANDN}
-N 140 -230 140 -190 {lab=BANDN}
-N 140 -230 240 -230 {lab=BANDN}
-N 240 -230 300 -230 {lab=BANDN}
-C {lab_wire.sym} 200 -230 0 0 {name=l1 lab=BANDN}
-T {Static inverter,
-near minimum size} 20 -385 0 0 0.2 0.2 {layer=8}
+T {BAND DECODER} -700 -720 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -580 -300 0 0 {name=MINV5P w=1u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 -160 0 0 {name=MINV5N w=0.5u l=0.13u ng=1}
+C {lab_pin.sym} -560 -330 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} -560 -130 0 1 {name=l22 lab=VSS}
+N -560 -300 -560 -330 {lab=VDD}
+N -560 -160 -560 -130 {lab=VSS}
+N -700 -230 -600 -230 {lab=L5}
+N -600 -300 -600 -230 {lab=L5}
+N -600 -230 -600 -160 {lab=L5}
+N -560 -270 -560 -230 {lab=L5B}
+N -560 -230 -560 -190 {lab=L5B}
+N -560 -230 -480 -230 {lab=L5B}
+C {lab_wire.sym} -520 -230 0 0 {name=l23 lab=L5B}
+T {Static inverters,
+near minimum size} -700 -385 0 0 0.2 0.2 {layer=8}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 -300 0 0 {name=MNANDPB w=1u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 1 {name=MNANDPA w=1u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -160 0 1 {name=MNANDNA w=1u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 -20 0 0 {name=MNANDNB w=1u l=0.13u ng=1}
+C {lab_pin.sym} -420 -330 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} -320 -330 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} -320 -160 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} -320 10 0 1 {name=l27 lab=VSS}
+N -420 -300 -420 -330 {lab=VDD}
+N -320 -300 -320 -330 {lab=VDD}
+N -320 -20 -320 10 {lab=VSS}
+N -480 -230 -480 -300 {lab=L5B}
+N -480 -300 -460 -300 {lab=L5B}
+N -480 -230 -480 -20 {lab=L5B}
+N -480 -20 -360 -20 {lab=L5B}
+N -700 -420 -280 -420 {lab=BAND}
+N -280 -420 -280 -300 {lab=BAND}
+C {lab_pin.sym} -280 -160 0 1 {name=l28 lab=BAND}
+N -420 -270 -420 -230 {lab=SEL1}
+N -320 -270 -320 -230 {lab=SEL1}
+N -420 -230 -320 -230 {lab=SEL1}
+N -320 -230 -320 -190 {lab=SEL1}
+N -320 -230 -200 -230 {lab=SEL1}
+N -320 -130 -320 -50 {lab=NANDMID}
+C {lab_wire.sym} -320 -90 0 1 {name=l29 lab=NANDMID}
+T {Series pair twice as wide,
+same pull-down as
+the inverters} -460 60 0 0 0.2 0.2 {layer=8}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -300 0 0 {name=MSELP w=1u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -160 0 0 {name=MSELN w=0.5u l=0.13u ng=1}
+C {lab_pin.sym} -160 -330 0 1 {name=l30 lab=VDD}
+C {lab_pin.sym} -160 -130 0 1 {name=l31 lab=VSS}
+N -160 -300 -160 -330 {lab=VDD}
+N -160 -160 -160 -130 {lab=VSS}
+N -200 -300 -200 -230 {lab=SEL1}
+N -200 -230 -200 -160 {lab=SEL1}
+N -200 -400 -200 -300 {lab=SEL1}
+N -160 -270 -160 -230 {lab=SEL1B}
+N -160 -230 -160 -190 {lab=SEL1B}
+N -160 -230 -100 -230 {lab=SEL1B}
+N -100 -230 -100 -100 {lab=SEL1B}
+N -100 -100 660 -100 {lab=SEL1B}
+N 660 -100 660 -230 {lab=SEL1B}
+N 660 -230 600 -230 {lab=SEL1B}
+C {lab_wire.sym} 100 -100 0 0 {name=l32 lab=SEL1B}
+T {Same sizes as
+the L5 inverter} -230 -60 0 0 0.2 0.2 {layer=8}
+N -200 -400 240 -400 {lab=SEL1}
+C {lab_wire.sym} 0 -400 0 0 {name=l1 lab=SEL1}
+
+T {BRANCH SWITCHES} 240 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -230 2 1 {name=MPASSN w=1u l=0.5u ng=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -230 0 1 {name=MPASSP w=1u l=0.5u ng=1}
 C {lab_pin.sym} 340 -230 0 1 {name=l2 lab=VSS}
@@ -59,12 +110,10 @@ N 450 -170 560 -170 {lab=VPC}
 N 560 -170 560 -200 {lab=VPC}
 N 450 -170 450 -130 {lab=VPC}
 C {lab_pin.sym} 450 -130 0 1 {name=l5 lab=VPC}
-N 60 -230 60 -80 {lab=BAND}
-N 60 -80 660 -80 {lab=BAND}
-N 660 -80 660 -230 {lab=BAND}
-N 660 -230 600 -230 {lab=BAND}
+N 240 -400 240 -230 {lab=SEL1}
+N 240 -230 300 -230 {lab=SEL1}
 T {Long, to cut leakage
-into VPC in L1} 250 -118 0 0 0.2 0.2 {layer=8}
+into VPC in L1} 250 -160 0 0 0.2 0.2 {layer=8}
 T {Passes VPC where
 MPASSN is weak
 at 1.08 V} 670 -200 0 0 0.2 0.2 {layer=8}
@@ -72,10 +121,35 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 430 -400 0 0 {name=MOFF w=1u l=0.5u ng=1}
 N 450 -400 450 -430 {lab=VDD}
 N 450 -430 450 -600 {lab=VDD}
 N 450 -370 450 -290 {lab=VPCB}
-N 240 -230 240 -400 {lab=BANDN}
-N 240 -400 410 -400 {lab=BANDN}
+N 240 -400 410 -400 {lab=SEL1}
 T {Only charges
 a gate node} 510 -430 0 0 0.2 0.2 {layer=8}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 430 -40 0 0 {name=MOFFC w=1u l=0.5u ng=1}
+C {lab_pin.sym} 450 -70 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 410 -40 0 0 {name=l34 lab=L5}
+N 450 -40 450 -70 {lab=VDD}
+N 450 -10 450 50 {lab=VPCC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 110 2 1 {name=MPASSCN w=1u l=0.5u ng=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 110 0 1 {name=MPASSCP w=1u l=0.5u ng=1}
+C {lab_pin.sym} 340 110 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 560 110 0 0 {name=l36 lab=VDD}
+C {lab_pin.sym} 300 110 0 0 {name=l37 lab=L5}
+C {lab_pin.sym} 600 110 0 1 {name=l38 lab=L5B}
+N 340 80 340 50 {lab=VPCC}
+N 340 50 450 50 {lab=VPCC}
+N 450 50 560 50 {lab=VPCC}
+N 560 50 560 80 {lab=VPCC}
+N 560 50 680 50 {lab=VPCC}
+C {lab_pin.sym} 680 50 0 1 {name=l39 lab=VPCC}
+N 340 140 340 170 {lab=VPC}
+N 340 170 450 170 {lab=VPC}
+N 450 170 560 170 {lab=VPC}
+N 560 170 560 140 {lab=VPC}
+N 450 170 450 210 {lab=VPC}
+C {lab_pin.sym} 450 210 0 1 {name=l40 lab=VPC}
+T {Branch C's switch,
+a copy of branch B's} 620 -20 0 0 0.2 0.2 {layer=8}
 
 T {CASCODE BIAS} 780 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -480 0 1 {name=MSRCN[1:2] w=4u l=1u ng=1}
@@ -162,20 +236,39 @@ N 1600 -300 1560 -300 {lab=VPCB}
 C {lab_pin.sym} 1560 -300 0 0 {name=l14 lab=VPCB}
 N 1640 -270 1640 -200 {lab=VG}
 T {50 uA, adds about
-2.1 mA in M1 for L2} 1650 -585 0 0 0.2 0.2 {layer=8}
+2.1 mA in M1 for L2 and L5} 1650 -585 0 0 0.2 0.2 {layer=8}
 T {Gate at VDD in L1
 turns the branch off} 1650 -250 0 0 0.2 0.2 {layer=8}
 
 N 1200 -420 1400 -420 {lab=IREF}
 N 1400 -420 1600 -420 {lab=IREF}
-N 1600 -420 1840 -420 {lab=IREF}
+N 1600 -420 1820 -420 {lab=IREF}
+N 1820 -420 2100 -420 {lab=IREF}
 C {lab_wire.sym} 1320 -420 0 0 {name=l15 lab=IREF}
 N 1020 -360 1200 -360 {lab=VPC}
 N 1200 -360 1400 -360 {lab=VPC}
 C {lab_wire.sym} 1100 -360 0 0 {name=l16 lab=VPC}
 N 1440 -200 1540 -200 {lab=VG}
 N 1540 -200 1640 -200 {lab=VG}
-N 1640 -200 1720 -200 {lab=VG}
+N 1640 -200 1860 -200 {lab=VG}
+N 1860 -200 1920 -200 {lab=VG}
+
+T {L5 BRANCH} 1820 -720 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -480 0 0 {name=MSRCC[1:2] w=4u l=1u ng=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -300 0 0 {name=MCASC[1:2] w=8u l=1u ng=2}
+N 1860 -480 1860 -510 {lab=VDD}
+N 1860 -510 1860 -600 {lab=VDD}
+C {lab_pin.sym} 1860 -300 0 1 {name=l41 lab=VDD}
+N 1860 -450 1860 -330 {lab=MIDC}
+C {lab_wire.sym} 1860 -390 0 1 {name=l42 lab=MIDC}
+N 1820 -480 1820 -420 {lab=IREF}
+N 1820 -300 1780 -300 {lab=VPCC}
+C {lab_pin.sym} 1780 -300 0 0 {name=l43 lab=VPCC}
+N 1860 -270 1860 -200 {lab=VG}
+T {5 uA, adds about
+0.2 mA in M1 for L5} 1870 -585 0 0 0.2 0.2 {layer=8}
+T {Switched as
+branch B} 1870 -250 0 0 0.2 0.2 {layer=8}
 
 T {REPLICA} 1600 -150 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -80 0 1 {name=MREP2 w=7.5u l=0.13u ng=3}
@@ -202,34 +295,34 @@ T {2.4 pF, shunts the RF that
 leaks back through
 the gate resistor} 1200 -125 0 0 0.2 0.2 {layer=8}
 
-T {VCAS GENERATOR} 1800 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -480 0 0 {name=MSRCV[1:4] w=4u l=1u ng=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 40 0 0 {name=MDIOV1 w=3.5u l=2u ng=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 180 0 0 {name=MDIOV2 w=3.5u l=2u ng=1}
-N 1880 -480 1880 -510 {lab=VDD}
-N 1880 -510 1880 -600 {lab=VDD}
-N 1840 -480 1840 -420 {lab=IREF}
-N 1880 -450 1880 -160 {lab=VCAS}
-N 1880 -160 1880 -80 {lab=VCAS}
-N 1880 -80 1880 -30 {lab=VCAS}
-N 1880 -30 1880 10 {lab=VCAS}
-N 1880 -160 1960 -160 {lab=VCAS}
-N 1880 -80 1580 -80 {lab=VCAS}
-N 1880 -30 1820 -30 {lab=VCAS}
-N 1820 -30 1820 40 {lab=VCAS}
-N 1820 40 1840 40 {lab=VCAS}
-C {lab_pin.sym} 1880 40 0 1 {name=l19 lab=VSS}
-N 1880 70 1880 110 {lab=VCASMID}
-N 1880 110 1880 150 {lab=VCASMID}
-N 1880 110 1820 110 {lab=VCASMID}
-N 1820 110 1820 180 {lab=VCASMID}
-N 1820 180 1840 180 {lab=VCASMID}
-C {lab_wire.sym} 1850 110 0 0 {name=l20 lab=VCASMID}
-N 1880 180 1880 210 {lab=VSS}
-N 1880 210 1880 280 {lab=VSS}
+T {VCAS GENERATOR} 2060 -720 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -480 0 0 {name=MSRCV[1:4] w=4u l=1u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 40 0 0 {name=MDIOV1 w=3.5u l=2u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 180 0 0 {name=MDIOV2 w=3.5u l=2u ng=1}
+N 2140 -480 2140 -510 {lab=VDD}
+N 2140 -510 2140 -600 {lab=VDD}
+N 2100 -480 2100 -420 {lab=IREF}
+N 2140 -450 2140 -160 {lab=VCAS}
+N 2140 -160 2140 -80 {lab=VCAS}
+N 2140 -80 2140 -30 {lab=VCAS}
+N 2140 -30 2140 10 {lab=VCAS}
+N 2140 -160 2220 -160 {lab=VCAS}
+N 2140 -80 1580 -80 {lab=VCAS}
+N 2140 -30 2080 -30 {lab=VCAS}
+N 2080 -30 2080 40 {lab=VCAS}
+N 2080 40 2100 40 {lab=VCAS}
+C {lab_pin.sym} 2140 40 0 1 {name=l19 lab=VSS}
+N 2140 70 2140 110 {lab=VCASMID}
+N 2140 110 2140 150 {lab=VCASMID}
+N 2140 110 2080 110 {lab=VCASMID}
+N 2080 110 2080 180 {lab=VCASMID}
+N 2080 180 2100 180 {lab=VCASMID}
+C {lab_wire.sym} 2110 110 0 0 {name=l20 lab=VCASMID}
+N 2140 180 2140 210 {lab=VSS}
+N 2140 210 2140 280 {lab=VSS}
 T {10 uA, runs at the triode
-edge at ss cold} 1890 -585 0 0 0.2 0.2 {layer=8}
+edge at ss cold} 2150 -585 0 0 0.2 0.2 {layer=8}
 T {Two long diodes near threshold
-follow Vgs(M2) over temperature} 1960 20 0 0 0.2 0.2 {layer=8}
+follow Vgs(M2) over temperature} 2220 20 0 0 0.2 0.2 {layer=8}
 T {Sets M1 VDS about 0.12 V
-above Vdsat at ss cold} 1960 170 0 0 0.2 0.2 {layer=8}
+above Vdsat at ss cold} 2220 170 0 0 0.2 0.2 {layer=8}

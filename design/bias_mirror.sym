@@ -12,6 +12,9 @@ T {@name} -60 -40 0 0 0.25 0.25 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=BAND dir=in}
 L 4 -100 0 -80 0 {}
 T {BAND} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=L5 dir=in}
+L 4 -100 20 -80 20 {}
+T {L5} -75 14 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=IREF dir=inout}
 L 4 100 0 80 0 {}
 T {IREF} 75 -6 0 1 0.2 0.2 {}

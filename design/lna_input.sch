@@ -9,9 +9,10 @@ C {iopin.sym} 4960 120 0 0 {name=p2 lab=SRC}
 C {opin.sym} 4960 -240 0 0 {name=p3 lab=OUT}
 C {ipin.sym} 80 -20 0 0 {name=p4 lab=VG}
 C {ipin.sym} 80 -100 0 0 {name=p5 lab=VCAS}
-C {ipin.sym} 80 600 0 0 {name=p6 lab=BAND}
-C {iopin.sym} 80 480 0 1 {name=p7 lab=VDD}
-C {iopin.sym} 80 720 0 1 {name=p8 lab=VSS}
+C {ipin.sym} 80 620 0 0 {name=p6 lab=BAND}
+C {iopin.sym} 80 680 0 1 {name=p7 lab=VDD}
+C {iopin.sym} 80 1080 0 1 {name=p8 lab=VSS}
+C {ipin.sym} 80 800 0 0 {name=p9 lab=L5}
 T {INPUT PAIR} 960 -380 0 0 0.4 0.4 {}
 T {M2_1 to M2_20: same unit as M1, each pair shares its diffusion} 960 -310 0 0 0.2 0.2 {}
 T {M1_1 to M1_20: 20 units bring the 40 ohm rgo of one unit down to 2 ohm in parallel.
@@ -319,8 +320,7 @@ N 4380 -100 4580 -100 {lab=VCAS}
 N 4580 -100 4780 -100 {lab=VCAS}
 N 80 80 480 80 {lab=RFIN}
 N 480 80 700 80 {lab=RFIN}
-N 700 80 760 80 {lab=RFIN}
-N 760 80 980 80 {lab=RFIN}
+N 700 80 980 80 {lab=RFIN}
 N 980 80 1180 80 {lab=RFIN}
 N 1180 80 1380 80 {lab=RFIN}
 N 1380 80 1580 80 {lab=RFIN}
@@ -372,59 +372,95 @@ N 700 40 700 80 {lab=RFIN}
 T {RG: 20 kohm is quiet next to 50 ohm and
 gives 1 us with the 47 pF board DC block} 340 10 0 0 0.2 0.2 {}
 T {CEXT BANK} 300 100 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 760 180 0 0 {name=CEXT w=5u l=5u}
-C {sg13g2_pr/cap_cmim.sym} 480 180 0 0 {name=CSW w=17u l=17u}
+C {sg13g2_pr/cap_cmim.sym} 480 180 0 0 {name=CSW w=19.6u l=19.6u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 280 0 0 {name=MSW w=160u l=0.13u ng=32}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 190 0 0 {name=MPU w=0.5u l=2u ng=1}
-N 760 80 760 150 {lab=RFIN}
 N 480 80 480 150 {lab=RFIN}
 N 480 210 480 230 {lab=XSW}
 N 480 230 480 250 {lab=XSW}
 N 240 220 240 230 {lab=XSW}
 N 240 230 480 230 {lab=XSW}
 C {lab_wire.sym} 420 230 0 0 {name=l43 lab=XSW}
-N 760 210 760 400 {lab=SRC}
 N 480 310 480 400 {lab=SRC}
-N 480 400 760 400 {lab=SRC}
-N 760 400 900 400 {lab=SRC}
+N 480 400 900 400 {lab=SRC}
 N 900 400 900 120 {lab=SRC}
-N 440 280 420 280 {lab=BANDB}
-C {lab_pin.sym} 420 280 0 0 {name=l44 lab=BANDB}
+N 440 280 420 280 {lab=SEL1}
+C {lab_pin.sym} 420 280 0 0 {name=l44 lab=SEL1}
 N 480 280 550 280 {lab=VSS}
 C {lab_pin.sym} 550 280 0 1 {name=l45 lab=VSS}
 N 240 160 240 130 {lab=VDD}
 C {lab_pin.sym} 240 130 0 0 {name=l46 lab=VDD}
 N 240 190 310 190 {lab=VDD}
 C {lab_pin.sym} 310 190 0 1 {name=l47 lab=VDD}
-N 200 190 180 190 {lab=BANDB}
-C {lab_pin.sym} 180 190 0 0 {name=l48 lab=BANDB}
+N 200 190 180 190 {lab=SEL1}
+C {lab_pin.sym} 180 190 0 0 {name=l48 lab=SEL1}
 T {MPU: weak pull-up keeps
 XSW near VDD in L1} 100 260 0 0 0.2 0.2 {}
-T {CSW: switched Cext, added in L2
-MSW: Ron 6 ohm, well under
-1/(50 w Csw) in L2} 420 420 0 0 0.2 0.2 {}
-T {CEXT: fixed Cext, completes the
-L1 match with M1 at 2.5 mA} 700 420 0 0 0.2 0.2 {}
-T {BAND INVERTER} 80 420 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=MPI w=2u l=0.13u ng=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 0 {name=MNI w=1u l=0.13u ng=1}
-N 220 570 220 600 {lab=BANDB}
-N 220 600 220 630 {lab=BANDB}
-N 220 600 320 600 {lab=BANDB}
-C {lab_pin.sym} 320 600 0 1 {name=l49 lab=BANDB}
-N 180 540 150 540 {lab=BAND}
-N 150 540 150 600 {lab=BAND}
-N 150 600 150 660 {lab=BAND}
-N 150 660 180 660 {lab=BAND}
-N 80 600 150 600 {lab=BAND}
-N 80 480 220 480 {lab=VDD}
-N 220 480 280 480 {lab=VDD}
-N 220 510 220 480 {lab=VDD}
-N 220 540 280 540 {lab=VDD}
-N 280 540 280 480 {lab=VDD}
-N 80 720 220 720 {lab=VSS}
-N 220 720 280 720 {lab=VSS}
-N 220 690 220 720 {lab=VSS}
-N 220 660 280 660 {lab=VSS}
-N 280 660 280 720 {lab=VSS}
-T {Local BAND inverter} 320 640 0 0 0.2 0.2 {}
+T {CSW: switched Cext, on in L2, and L5 (4.2% below L2) matches on it
+with its own current. 19.6 um sets the L2 match with Lg 13.2 nH.} 540 160 0 0 0.2 0.2 {}
+T {MSW: Ron 6 ohm, about 1/37 of 1/(w Csw) in L2 and L5} 560 320 0 0 0.2 0.2 {}
+T {DECODER} 80 560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 740 0 0 {name=MPL w=2u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 860 0 0 {name=MNL w=1u l=0.13u ng=1}
+N 80 800 150 800 {lab=L5}
+N 180 740 150 740 {lab=L5}
+N 150 740 150 800 {lab=L5}
+N 150 800 150 860 {lab=L5}
+N 150 860 180 860 {lab=L5}
+N 220 770 220 800 {lab=L5B}
+N 220 800 220 830 {lab=L5B}
+N 220 800 320 800 {lab=L5B}
+N 320 800 320 860 {lab=L5B}
+N 320 860 440 860 {lab=L5B}
+C {lab_wire.sym} 280 800 0 0 {name=l49 lab=L5B}
+N 220 710 220 680 {lab=VDD}
+N 220 740 280 740 {lab=VDD}
+N 280 740 280 680 {lab=VDD}
+N 220 890 220 1080 {lab=VSS}
+N 220 860 280 860 {lab=VSS}
+N 280 860 280 1080 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 740 0 0 {name=MNANDPA w=2u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 740 0 0 {name=MNANDPB w=2u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 860 0 0 {name=MNANDNB w=2u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 980 0 0 {name=MNANDNA w=2u l=0.13u ng=1}
+N 80 620 400 620 {lab=BAND}
+N 400 620 400 740 {lab=BAND}
+N 400 740 440 740 {lab=BAND}
+N 440 980 420 980 {lab=BAND}
+C {lab_pin.sym} 420 980 0 0 {name=l53 lab=BAND}
+N 600 740 580 740 {lab=L5B}
+C {lab_pin.sym} 580 740 0 0 {name=l50 lab=L5B}
+N 480 770 480 800 {lab=SEL1}
+N 640 770 640 800 {lab=SEL1}
+N 480 800 640 800 {lab=SEL1}
+N 480 800 480 830 {lab=SEL1}
+N 640 800 760 800 {lab=SEL1}
+C {lab_pin.sym} 760 800 0 1 {name=l51 lab=SEL1}
+N 480 890 480 950 {lab=NANDMID}
+C {lab_wire.sym} 480 920 0 1 {name=l52 lab=NANDMID}
+N 480 710 480 680 {lab=VDD}
+N 480 740 540 740 {lab=VDD}
+N 540 740 540 680 {lab=VDD}
+N 640 710 640 680 {lab=VDD}
+N 640 740 700 740 {lab=VDD}
+N 700 740 700 680 {lab=VDD}
+N 80 680 220 680 {lab=VDD}
+N 220 680 280 680 {lab=VDD}
+N 280 680 480 680 {lab=VDD}
+N 480 680 540 680 {lab=VDD}
+N 540 680 640 680 {lab=VDD}
+N 640 680 700 680 {lab=VDD}
+N 480 860 540 860 {lab=VSS}
+N 540 860 540 980 {lab=VSS}
+N 480 980 540 980 {lab=VSS}
+N 540 980 540 1080 {lab=VSS}
+N 480 1010 480 1080 {lab=VSS}
+N 80 1080 220 1080 {lab=VSS}
+N 220 1080 280 1080 {lab=VSS}
+N 280 1080 480 1080 {lab=VSS}
+N 480 1080 540 1080 {lab=VSS}
+T {MPL, MNL: L5 to L5B, the PMOS twice
+the NMOS for a threshold near mid-rail} 80 1120 0 0 0.2 0.2 {}
+T {SEL1 = NAND(BAND, L5B), high in L2 and L5.
+2 um each: the series NMOS pull down like
+1 um, and one PMOS alone holds MSW's gate in L2.} 780 860 0 0 0.2 0.2 {}

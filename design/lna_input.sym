@@ -6,8 +6,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 80 {}
-T {@symname} -60 90 0 0 0.25 0.25 {}
+B 4 -80 -20 80 100 {}
+T {@symname} -60 110 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=RFIN dir=in}
 L 4 -100 0 -80 0 {}
@@ -21,6 +21,9 @@ T {VCAS} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=BAND dir=in}
 L 4 -100 60 -80 60 {}
 T {BAND} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=L5 dir=in}
+L 4 -100 80 -80 80 {}
+T {L5} -75 74 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=SRC dir=inout}
 L 4 100 0 80 0 {}
 T {SRC} 75 -6 0 1 0.2 0.2 {}

@@ -2,7 +2,7 @@ Crossings
 =========
 
 The four sign-off corners pair slow transistors with slow passives and fast with fast. We also ran the crossings that
-the ranges allow, once and outside CI, with the benches of ``make crossings`` (benches/crossings.toml, no mismatch) on
+the ranges allow, once and outside CI, with the benches of ``make crossings`` (records/crossings.toml, no mismatch) on
 2026-12-24 from 09:06 to 09:20 UTC, on one extraction of the whole IP with its pads and bias_ref drawn. The runs went
 through ``signoff sim`` one bench and one crossing at a time, one after another. iip3 and loop were not run there.
 Earlier runs on the schematics (2026-12-23) and on the extracted core with bias_ref as a schematic (2026-12-24) held

@@ -1,9 +1,9 @@
 IREF spread record
 ==================
 
-This file was made by model/spread.py (``make spread``) in a run started 2026-12-24 08:46 UTC, which took 7.4 minutes of wall time, on commit be3fb36 with uncommitted changes to benches/records/compression_transistors.sp, benches/records/noise_transistors.sp, benches/records/twotone_transistors.sp. It is edited through the script, not by hand.
+This file was made by records/spread.py (``make spread``) in a run started 2026-12-24 08:46 UTC, which took 7.4 minutes of wall time, on commit be3fb36 with uncommitted changes to records/compression_transistors.sp, records/noise_transistors.sp, records/twotone_transistors.sp. It is edited through the script, not by hand.
 
-bias_ref is a beta multiplier. Today MN2 (four units, L 16 um) has a longer L than the diode MN1 (L 4 um) at equal W/L, so IREF rests on their threshold difference across R1 (rppd, w 2 um, l 9.5 um). The process corners move both thresholds together and do not show the spread of that difference, so this record draws it from the kit's global statistical models (mos_tt_stat and res_typ_stat). The textbook candidate has MN2 four times wider than MN1 at the same L of 4 um, and R1 of rppd (w 2 um, l 26.5 um) sized so that IREF at tt matches today's. It lives in benches/records/spread_textbook.spice only.
+bias_ref is a beta multiplier. Today MN2 (four units, L 16 um) has a longer L than the diode MN1 (L 4 um) at equal W/L, so IREF rests on their threshold difference across R1 (rppd, w 2 um, l 9.5 um). The process corners move both thresholds together and do not show the spread of that difference, so this record draws it from the kit's global statistical models (mos_tt_stat and res_typ_stat). The textbook candidate has MN2 four times wider than MN1 at the same L of 4 um, and R1 of rppd (w 2 um, l 26.5 um) sized so that IREF at tt matches today's. It lives in records/spread_textbook.spice only.
 
 We chose rppd alone for the candidate's R1 because its global sigma (3.3%) is smaller than rsil's (4.7%), IREF of a weakly inverted beta multiplier goes nearly as 1/R1, and 26.5 um of rppd takes about 13 squares where rsil would need some 500. Its low TC makes the current rise with temperature, which holds IREF at ss_hot and lowers it at ss_cold (see the corner table).
 
@@ -49,7 +49,7 @@ textbook   ff_cold  ff, -40 C, 1.32 V, res bcs  21.55    0.986
 The whole amplifier at the spread extremes
 ------------------------------------------
 
-These runs use a stand-in top (benches/records/spread_top.spice), a bench-side record tool and not the IP. It is today's klaro_lna with bias_ref replaced by an ideal sink from IREF, and RFIN and SRC loaded with 100 fF each (their budget) in place of today's 40 fF estimates. The core is the extracted lna_core. The sink carries today's corner IREF from the table above times 1 -3 or +3 sigma/mean of each candidate, at 27 C for tt and 85 C for ss_hot. The rows "textbook own" scale the textbook reference's own corner IREF alike. Supply power is that of the DC operating point at the corner's vdd, with bias_ref's own two branches (its corner draw, scaled alike) added back. Gains are in dB from the source EMF, S11 in dB and power in mW.
+These runs use a stand-in top (records/spread_top.spice), a bench-side record tool and not the IP. It is today's klaro_lna with bias_ref replaced by an ideal sink from IREF, and RFIN and SRC loaded with 100 fF each (their budget) in place of today's 40 fF estimates. The core is the extracted lna_core. The sink carries today's corner IREF from the table above times 1 -3 or +3 sigma/mean of each candidate, at 27 C for tt and 85 C for ss_hot. The rows "textbook own" scale the textbook reference's own corner IREF alike. Supply power is that of the DC operating point at the corner's vdd, with bias_ref's own two branches (its corner draw, scaled alike) added back. Gains are in dB from the source EMF, S11 in dB and power in mW.
 
 ======  ============  ========  =======  =====  =====  ===========  ===========  ======  ======  ========  ========
 corner  reference     case      IREF uA  ac L2  ac L1  function L2  function L1  S11 L2  S11 L1  power L2  power L1
@@ -70,7 +70,7 @@ ss_hot  textbook own  -3 sigma  18.56    19.07  19.30  18.56        18.52       
 ss_hot  textbook own  +3 sigma  24.00    19.91  20.18  19.40        19.41        -15.90  -18.69  5.720     3.084   
 ======  ============  ========  =======  =====  =====  ===========  ===========  ======  ======  ========  ========
 
-Each row is one run of ``signoff sim benches/spread.toml ac function --corner CORNER --samples 0 --at iref=AMPS -j 1 --out build/spread/amplifier/NAME``.
+Each row is one run of ``signoff sim records/spread.toml ac function --corner CORNER --samples 0 --at iref=AMPS -j 1 --out build/spread/amplifier/NAME``.
 
 Margins
 -------

@@ -7,7 +7,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing
 
-WIDTH = 42.0
+WIDTH = 45.4
 HEIGHT = 72.3
 CENTRE = WIDTH / 2
 PAD = 3.0
@@ -17,31 +17,38 @@ TRACK_WIDTH = 0.28
 # Metal3 spines
 VDD_SPINES = (2.0, WIDTH - 2.0)
 SPINE = {"VG": 6.0, "IREF": 9.0, "REFMID": 11.0, "MIDA": 13.0, "VCAS": 17.5, "NBIAS": 20.0,
-         "VPCB": 24.5, "VPC": 27.0, "MIDB": 30.0}
+         "VPCB": 24.5, "VPC": 27.0, "MIDB": 30.0, "MIDC": 32.5, "VPCC": 35.0}
 
-# The 56 sources sit in 4 rows of 14 inside a ring of dummies. The top two rows repeat the
+# The 58 sources sit in 4 rows of 15 inside a ring of dummies. The top two rows repeat the
 # bottom two turned through 180 degrees, so each group is point symmetric about the array
-# centre: A and B alternate on the outer rows, and R with N and V beside it holds the middle.
-SOURCE_OUTER = "ABABABABABABAB"
-SOURCE_INNER = "ABAVRRNRRVABAB"
-SOURCE_PATTERN = ["D" * 16] + ["D" + row + "D" for row in
-                               (SOURCE_OUTER, SOURCE_INNER, SOURCE_INNER[::-1], SOURCE_OUTER[::-1])] + ["D" * 16]
-SOURCE_DRAIN = {"R": "REFMID", "A": "MIDA", "B": "MIDB", "N": "NBIAS", "V": "VCAS"}
-SOURCE_TRACK = {"VDD": 0.40, "MIDA": 1.10, "MIDB": 1.75, "REFMID": 2.40, "NBIAS": 3.05, "VCAS": 3.70}
+# centre: A and B alternate on the outer rows around the two C units in the centre column,
+# and R with N and V beside it holds the middle. The inner rows end in one more dummy each.
+SOURCE_OUTER = "ABABABACBABABAB"
+SOURCE_INNER = "DABAVRRNRRVABAB"
+SOURCE_PATTERN = ["D" * 17] + ["D" + row + "D" for row in
+                               (SOURCE_OUTER, SOURCE_INNER, SOURCE_INNER[::-1], SOURCE_OUTER[::-1])] + ["D" * 17]
+SOURCE_DRAIN = {"R": "REFMID", "A": "MIDA", "B": "MIDB", "C": "MIDC", "N": "NBIAS", "V": "VCAS"}
+SOURCE_TRACK = {"VDD": 0.40, "MIDA": 1.10, "MIDB": 1.75, "REFMID": 2.40, "MIDC": 2.40, "NBIAS": 3.05,
+                "VCAS": 3.70}  # REFMID and MIDC never share a row
 SOURCE_PITCH = 2.1
 SOURCE_Y = 40.1
 
-# The 50 cascodes sit in 5 rows of 10. Rows of B alternate with rows of A and the eight
-# reference cascodes fill the middle row, so the three centroids meet at the array centre
-# and each row has one gate net.
-CASCODE_PATTERN = ["AAAAAAAAAA", "BBBBBBBBBB", "ARRRRRRRRA", "BBBBBBBBBB", "AAAAAAAAAA"]
-CASCODE_NETS = {"A": ("MIDA", "VG", "VPC"), "B": ("MIDB", "VG", "VPCB"), "R": ("REFMID", "IREF", "VPC")}
-CASCODE_TRACK = {"VG": 0.40, "IREF": 1.10, "MIDA": 1.80, "MIDB": 2.50, "REFMID": 3.20}
+# The 52 cascodes sit in 5 rows, each centred: A in the outer rows of 11, B in the rows of
+# 10 beside them, and the middle row holds the eight reference cascodes between the two C
+# units, so every centroid meets at the array centre. C's gate is cut from the middle row's
+# gate line and reaches its spine through a Metal2 track under the row.
+CASCODE_PATTERN = ["AAAAAAAAAAA", "BBBBBBBBBB", "CRRRRRRRRC", "BBBBBBBBBB", "AAAAAAAAAAA"]
+CASCODE_NETS = {"A": ("MIDA", "VG", "VPC"), "B": ("MIDB", "VG", "VPCB"), "R": ("REFMID", "IREF", "VPC"),
+                "C": ("MIDC", "VG", "VPCC")}
+CASCODE_TRACK = {"VG": 0.40, "IREF": 1.10, "MIDA": 1.80, "MIDC": 1.80, "MIDB": 2.50, "VPCC": 2.50,
+                 "REFMID": 3.20}  # MIDC and VPCC only in the middle row, which has no A or B
 CASCODE_PITCH = 3.4
 CASCODE_Y = 14.7
 
-# Device row under the channel
-CHANNEL = ["VG", "REPMID", "VCASMID", "VCAS", "BAND", "NBIAS", "VPC", "VPCB", "BANDN"]
+# Channel tracks under the cascodes, bottom up. Nets that share a track never overlap in x, and
+# L5 keeps a free track between itself and the BAND pad because it turns down to its own pad.
+CHANNEL = [("VG", "NBIAS"), ("REPMID", "VCASMID", "VPCC"), ("VCAS", "VPCB"), ("VPC",), ("BAND", "SEL1B"),
+           ("SEL1",), ("L5B",), (), ("L5",)]
 CHANNEL_Y = 7.5
 DEVICE_TOP = 6.5
 SUPPLY_RAIL = 1.5
@@ -53,31 +60,47 @@ NMOS_ROW = {
     "MDIOV2": (3.5, 2.0, 1, "VCASMID", ["VSS", "VCASMID"]),
     "MDION": (4.0, 1.0, 1, "NBIAS", ["VSS", "NBIAS"]),
     "MSINK": (4.0, 1.0, 1, "NBIAS", ["VSS", "VPC"]),
-    "MPASSN": (1.0, 0.5, 1, "BANDN", ["VPCB", "VPC"]),
-    "MINVN": (0.5, 0.13, 1, "BAND", ["VSS", "BANDN"]),
+    "MPASSN": (1.0, 0.5, 1, "SEL1", ["VPCB", "VPC"]),
+    "MPASSCN": (1.0, 0.5, 1, "L5", ["VPCC", "VPC"]),
 }
+NMOS_X = 10.0
 PMOS_ROW = {
-    "MPASSP": (1.0, 0.5, 1, "BAND", ["VPCB", "VPC"]),
-    "MOFF": (1.0, 0.5, 1, "BANDN", ["VDD", "VPCB"]),
-    "MINVP": (1.0, 0.13, 1, "BAND", ["VDD", "BANDN"]),
+    "MPASSP": (1.0, 0.5, 1, "SEL1B", ["VPCB", "VPC"]),
+    "MOFF": (1.0, 0.5, 1, "SEL1", ["VDD", "VPCB"]),
+    "MPASSCP": (1.0, 0.5, 1, "L5B", ["VPCC", "VPC"]),
+    "MOFFC": (1.0, 0.5, 1, "L5", ["VDD", "VPCC"]),
     "MDIOP": (2.0, 2.0, 1, "VPC", ["VDD", "VPC"]),
 }
-PMOS_WELL = 25.6
+PMOS_WELL = 31.5
+
+# The decoder stands west of the row as CMOS columns: each PMOS sits in the device row in a
+# well of its own, and its NMOS under it on the same gate poly.
+LOGIC = [  # x, gate, PMOS strips, NMOS strips, NMOS width
+    (3.2, "L5", ["VDD", "L5B"], ["VSS", "L5B"], 0.5),  # MINV5P, MINV5N
+    (4.8, "L5B", ["VDD", "SEL1"], ["VSS", "NANDMID"], 1.0),  # MNANDPB, MNANDNB
+    (6.4, "BAND", ["VDD", "SEL1"], ["NANDMID", "SEL1"], 1.0),  # MNANDPA, MNANDNA
+    (8.0, "SEL1", ["VDD", "SEL1B"], ["VSS", "SEL1B"], 0.5),  # MSELP, MSELN
+]
+LOGIC_NMOS_TOP = 4.3
+LOGIC_VDD_Y = 5.4  # Metal2 bar from the PMOS sources to the west spine
+LOGIC_WELL = (0.76, 4.85, 9.2, DEVICE_TOP + 0.6)
 
 # CVG clear of the active sources
 MIM_BOX = (1.0, 3.5, 41.0, 43.5)
 VSS_PAD_X = 11.5
 VSS_NORTH_X = 36.75
+BAND_PAD_Y = 8.4
+L5_PAD_Y = 16.4
 
 drawing = Drawing("bias_mirror")
 tracks = defaultdict(list)
 spine_ends = defaultdict(list)
 
 
-def strip_via(x, y, width=TRACK_WIDTH):
-    """Join a Metal1 strip to the Metal2 track at y, which is drawn later over all its vias."""
+def strip_via(x, y, net, width=TRACK_WIDTH):
+    """Join a Metal1 strip to the Metal2 track of a net at y, which is drawn later over all its vias."""
     drawing.via("Metal1", "Metal2", x, y)
-    tracks[(round(y, 3), width)].append(x)
+    tracks[(round(y, 3), width, net)].append(x)
 
 
 def drop(net, y, bottom="Metal2"):
@@ -85,7 +108,7 @@ def drop(net, y, bottom="Metal2"):
     drawing.via(bottom, "Metal3", SPINE[net], y)
     spine_ends[net].append(y)
     if bottom == "Metal2":
-        tracks[(round(y, 3), TRACK_WIDTH)].append(SPINE[net])
+        tracks[(round(y, 3), TRACK_WIDTH, net)].append(SPINE[net])
     else:
         # Widen the stack's Metal2, which alone is under the kit's minimum area.
         drawing.box("Metal2", SPINE[net] - 0.3, y - 0.15, SPINE[net] + 0.3, y + 0.15)
@@ -101,7 +124,8 @@ def gate_line(x, y, fingers):
 
 
 # SOURCE ARRAY
-source_x = CENTRE - (15 * SOURCE_PITCH + 1.68) / 2
+columns = len(SOURCE_PATTERN[0])
+source_x = CENTRE - ((columns - 1) * SOURCE_PITCH + 1.68) / 2
 for row, pattern in enumerate(SOURCE_PATTERN):
     y = SOURCE_Y + row * ROW_PITCH
     supply = y + SOURCE_TRACK["VDD"]
@@ -110,49 +134,70 @@ for row, pattern in enumerate(SOURCE_PATTERN):
         x = source_x + column * SOURCE_PITCH
         drawing.pcell("pmos", x, y, w="4u", l="1u", ng=1)
         centres = gate_line(x, y, 1)
-        strip_via(x + 0.15, supply, 0.5)
+        strip_via(x + 0.15, supply, "VDD", 0.5)
         if group == "D":
-            strip_via(x + 1.53, supply, 0.5)
+            strip_via(x + 1.53, supply, "VDD", 0.5)
 
             # gate to source
             drawing.box("Metal1", x + 0.07, y + 4.30, centres[0] + 0.13, y + 4.50)
             drawing.box("Metal1", x + 0.07, y + 3.90, x + 0.23, y + 4.50)
         else:
-            strip_via(x + 1.53, y + SOURCE_TRACK[SOURCE_DRAIN[group]])
+            net = SOURCE_DRAIN[group]
+            strip_via(x + 1.53, y + SOURCE_TRACK[net], net)
             gates += centres
-    tracks[(round(supply, 3), 0.5)] += VDD_SPINES
+    tracks[(round(supply, 3), 0.5, "VDD")] += VDD_SPINES
 
     # IREF gate line and spines
+    # A row that starts with an inner dummy reaches the IREF spine past it.
     if gates:
-        drawing.box("Metal1", gates[0] - 0.13, y + 4.30, gates[-1] + 0.13, y + 4.50)
+        drawing.box("Metal1", min(gates[0] - 0.13, SPINE["IREF"] - 0.2), y + 4.30, gates[-1] + 0.13, y + 4.50)
         drop("IREF", y + 4.40, "Metal1")
         for net in sorted({SOURCE_DRAIN[group] for group in pattern if group != "D"}):
             drop(net, y + SOURCE_TRACK[net])
-drawing.box("pSD", source_x - 0.18, SOURCE_Y - 0.30, source_x + 15 * SOURCE_PITCH + 1.86, SOURCE_Y + 5 * ROW_PITCH + 4.70)
+drawing.box("pSD", source_x - 0.18, SOURCE_Y - 0.30, source_x + (columns - 1) * SOURCE_PITCH + 1.86,
+            SOURCE_Y + 5 * ROW_PITCH + 4.70)
 
 # CASCODE ARRAY
-cascode_x = CENTRE - (9 * CASCODE_PITCH + 3.06) / 2
+widest = max(len(pattern) for pattern in CASCODE_PATTERN)
 for row, pattern in enumerate(CASCODE_PATTERN):
     y = CASCODE_Y + row * ROW_PITCH
-    gates = []
+    cascode_x = CENTRE - ((len(pattern) - 1) * CASCODE_PITCH + 3.06) / 2
+    segments = []
     for column, group in enumerate(pattern):
         x = cascode_x + column * CASCODE_PITCH
         source, drain, gate = CASCODE_NETS[group]
         drawing.pcell("pmos", x, y, w="8u", l="1u", ng=2)
-        gates += gate_line(x, y, 2)
-        strip_via(x + 0.15, y + CASCODE_TRACK[source])
-        strip_via(x + 2.91, y + CASCODE_TRACK[source])
-        strip_via(x + 1.53, y + CASCODE_TRACK[drain])
+        centres = gate_line(x, y, 2)
+        if segments and segments[-1][0] == gate:
+            segments[-1][1] += centres
+        else:
+            segments.append([gate, centres])
+        strip_via(x + 0.15, y + CASCODE_TRACK[source], source)
+        strip_via(x + 2.91, y + CASCODE_TRACK[source], source)
+        strip_via(x + 1.53, y + CASCODE_TRACK[drain], drain)
 
-    # gate line and spines
-    drawing.box("Metal1", gates[0] - 0.13, y + 4.30, gates[-1] + 0.13, y + 4.50)
-    drop(gate, y + 4.40, "Metal1")
-    for net in sorted({name for group in pattern for name in CASCODE_NETS[group][:2]}):
+    # gate lines and spines
+    # A segment clear of its spine turns down outside the row onto its gate track.
+    nets = {name for group in pattern for name in CASCODE_NETS[group][:2]}
+    for gate, centres in segments:
+        left, right = centres[0] - 0.13, centres[-1] + 0.13
+        drawing.box("Metal1", left, y + 4.30, right, y + 4.50)
+        if left < SPINE[gate] < right:
+            drop(gate, y + 4.40, "Metal1")
+            continue
+        turn = cascode_x - 0.6 if left < CENTRE else cascode_x + (len(pattern) - 1) * CASCODE_PITCH + 3.66
+        drawing.box("Metal1", min(turn, left) - 0.08, y + 4.30, max(turn, right) + 0.08, y + 4.50)
+        drawing.box("Metal1", turn - 0.08, y + CASCODE_TRACK[gate], turn + 0.08, y + 4.50)
+        strip_via(turn, y + CASCODE_TRACK[gate], gate)
+        nets.add(gate)
+    for net in sorted(nets):
         drop(net, y + CASCODE_TRACK[net])
-drawing.box("pSD", cascode_x - 0.18, CASCODE_Y - 0.30, cascode_x + 9 * CASCODE_PITCH + 3.24, CASCODE_Y + 4 * ROW_PITCH + 4.70)
+cascode_left = CENTRE - ((widest - 1) * CASCODE_PITCH + 3.06) / 2
+drawing.box("pSD", cascode_left - 0.18, CASCODE_Y - 0.30, cascode_left + (widest - 1) * CASCODE_PITCH + 3.24,
+            CASCODE_Y + 4 * ROW_PITCH + 4.70)
 
 # DEVICE ROW
-channel = {net: CHANNEL_Y + 0.6 * index for index, net in enumerate(CHANNEL)}
+channel = {net: CHANNEL_Y + 0.6 * index for index, nets in enumerate(CHANNEL) for net in nets}
 
 
 def stub(x, y, net):
@@ -161,7 +206,7 @@ def stub(x, y, net):
         drawing.box("Metal1", x - 0.08, SUPPLY_RAIL, x + 0.08, y)
     else:
         drawing.box("Metal1", x - 0.08, y, x + 0.08, channel[net])
-        strip_via(x, channel[net])
+        strip_via(x, channel[net], net)
 
 
 def device(kind, x, width, length, fingers, gate, strips):
@@ -174,14 +219,15 @@ def device(kind, x, width, length, fingers, gate, strips):
     stub(x - 0.40, DEVICE_TOP + 0.21, gate)
     for index, net in enumerate(strips):
         end = DEVICE_TOP - finger + 0.1 if net in ("VSS", "VDD") else DEVICE_TOP - 0.1
-        stub(x + 0.15 + index * pitch, end, net)
+        if net:
+            stub(x + 0.15 + index * pitch, end, net)
     return x + 0.68 + fingers * length + (fingers - 1) * 0.38
 
 
-x = 4.5
+x = NMOS_X
 for width, length, fingers, gate, strips in NMOS_ROW.values():
     x = device("nmos", x, width, length, fingers, gate, strips) + 0.85
-drawing.pcell("ptap1", 3.5, SUPPLY_RAIL - 0.5, w=f"{PMOS_WELL - 4.1:.2f}u", l="1u")
+drawing.pcell("ptap1", 1.0, SUPPLY_RAIL - 0.5, w=f"{PMOS_WELL - 1.6:.2f}u", l="1u")
 
 # PMOS well
 x = PMOS_WELL + 1.0
@@ -192,17 +238,53 @@ drawing.box("NWell", PMOS_WELL, 0.76, WIDTH - 0.76, DEVICE_TOP + 0.6)
 drawing.pcell("ntap1", PMOS_WELL + 0.4, SUPPLY_RAIL - 0.5, w=f"{WIDTH - PMOS_WELL - 1.4:.2f}u", l="1u")
 drawing.via("Metal1", "Metal3", VDD_SPINES[1], SUPPLY_RAIL, 2, 2)
 
-# channel to spines and pad
-for net in ("VG", "VCAS", "NBIAS", "VPC", "VPCB"):
+# decoder columns
+mids = []
+for x, gate, upper, lower, width in LOGIC:
+    device("pmos", x, 1.0, 0.13, 1, gate, [None if net == "VDD" else net for net in upper])
+    drawing.pcell("nmos", x, LOGIC_NMOS_TOP - width, w=f"{width}u", l="0.13u", ng=1)
+    drawing.box("GatPoly", x + 0.34, LOGIC_NMOS_TOP + 0.18, x + 0.47, DEVICE_TOP - 1.18)
+    for index, (top, bottom) in enumerate(zip(upper, lower)):
+        strip = x + 0.15 + index * 0.51
+        if top == "VDD":
+            drawing.box("Metal1", strip - 0.08, LOGIC_VDD_Y - 0.1, strip + 0.08, DEVICE_TOP - 0.9)
+            strip_via(strip, LOGIC_VDD_Y, "VDD")
+        if bottom == top:
+            drawing.box("Metal1", strip - 0.08, LOGIC_NMOS_TOP - 0.1, strip + 0.08, DEVICE_TOP - 0.9)
+        elif bottom == "VSS":
+            stub(strip, LOGIC_NMOS_TOP - width + 0.1, "VSS")
+        else:
+            mids.append((strip, LOGIC_NMOS_TOP - width))
+
+# NAND stack middle, under the NMOS
+link_y = min(bottom for _, bottom in mids) - 0.35
+for strip, bottom in mids:
+    drawing.box("Metal1", strip - 0.08, link_y - 0.1, strip + 0.08, bottom + 0.1)
+drawing.box("Metal1", mids[0][0] - 0.08, link_y - 0.1, mids[-1][0] + 0.08, link_y + 0.1)
+
+# decoder well, tie and supply
+left, bottom, right, top = LOGIC_WELL
+drawing.box("NWell", left, bottom, right, top)
+drawing.box("pSD", LOGIC[0][0] - 0.55, DEVICE_TOP - 1.3, LOGIC[-1][0] + 1.11, DEVICE_TOP + 0.65)
+drawing.pcell("ntap1", 1.3, bottom + 0.3, w="1u", l="1u")
+drawing.via("Metal1", "Metal3", VDD_SPINES[0], LOGIC_VDD_Y, 2, 2)
+tracks[(LOGIC_VDD_Y, TRACK_WIDTH, "VDD")].append(VDD_SPINES[0])
+
+# channel to spines and pads
+for net in ("VG", "VCAS", "NBIAS", "VPC", "VPCB", "VPCC"):
     drop(net, channel[net])
-tracks[(round(channel["BAND"], 3), TRACK_WIDTH)].append(PAD)
+tracks[(round(channel["BAND"], 3), TRACK_WIDTH, "BAND")].append(PAD)
+tracks[(round(channel["L5"], 3), TRACK_WIDTH, "L5")].append(0.45)
+drawing.box("Metal2", 0.2, channel["L5"] - TRACK_WIDTH / 2, 0.7, L5_PAD_Y)
 
 # WELL AND TIES
 drawing.box("NWell", 0.76, VDD_RAIL - 0.74, WIDTH - 0.76, HEIGHT - 0.76)
-drawing.pcell("ntap1", 1.0, VDD_RAIL - 0.5, w=f"{WIDTH - 2}u", l="1u")
-drawing.pcell("ntap1", 1.0, HEIGHT - 2.0, w=f"{WIDTH - 2}u", l="1u")
+drawing.pcell("ntap1", 1.0, VDD_RAIL - 0.5, w=f"{WIDTH - 2:.2f}u", l="1u")
+drawing.pcell("ntap1", 1.0, HEIGHT - 2.0, w=f"{WIDTH - 2:.2f}u", l="1u")
 for spine in VDD_SPINES:
-    drawing.pcell("ntap1", spine - 0.5, VDD_RAIL + 0.9, w="1u", l=f"{HEIGHT - 2.4 - VDD_RAIL - 0.9:.2f}u")
+    # The tie columns stand 0.6 um inside their spines to keep the array centre within 20 um of a tie (LU.a).
+    inside = 0.6 if spine < CENTRE else -0.6
+    drawing.pcell("ntap1", spine + inside - 0.5, VDD_RAIL + 0.9, w="1u", l=f"{HEIGHT - 2.4 - VDD_RAIL - 0.9:.2f}u")
     # Column vias sit on the source rows' VDD tracks; elsewhere their Metal2 notches a track.
     for y in [VDD_RAIL, HEIGHT - 1.5] + [SOURCE_Y + SOURCE_TRACK["VDD"] + ROW_PITCH * step for step in range(-5, 6)]:
         drawing.via("Metal1", "Metal3", spine, y, 2, 2)
@@ -229,7 +311,7 @@ for net, ends in spine_ends.items():
     high = HEIGHT if net == "IREF" else max(ends) + 0.2
     drawing.box("Metal3", SPINE[net] - 0.15, min(ends) - 0.2, SPINE[net] + 0.15, high)
 
-for (y, width), xs in tracks.items():
+for (y, width, net), xs in tracks.items():
     drawing.box("Metal2", min(xs) - 0.3, y - width / 2, max(xs) + 0.3, y + width / 2)
 
 # VG and VCAS down to their pads
@@ -248,7 +330,8 @@ ports = [
     ("VDD", "Metal3", 0, HEIGHT - PAD),
     ("VDD", "Metal3", WIDTH - PAD, HEIGHT - PAD),
     ("IREF", "Metal3", SPINE["IREF"] - PAD / 2, HEIGHT - PAD),
-    ("BAND", "Metal2", 0, channel["BAND"] - PAD / 2),
+    ("BAND", "Metal2", 0, BAND_PAD_Y),
+    ("L5", "Metal2", 0, L5_PAD_Y),
 ]
 for net, layer, x, y in ports:
     drawing.box(layer, x, y, x + PAD, y + PAD)

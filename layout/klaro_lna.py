@@ -13,7 +13,7 @@ from draw import Drawing
 # trunks in the channel between rfin_pad and the SRC strap.
 PAD = (89.4, 75.0)                 # both pad cells, PAD strap on their east edge at mid-height
 CORE = pya.DVector(PAD[0] + 36.0, 96.4)
-RFIN_PIN = (185.5, 193.5)          # the core's RFIN TopMetal1 pin in y
+RFIN_PIN = (191.5, 193.5)          # the core's RFIN TopMetal1 pin in y
 RFIN_PAD = pya.DTrans(pya.DVector(0.0, CORE.y + sum(RFIN_PIN) / 2 - PAD[1] / 2))
 SRC_STRAP = (CORE.x - 21.0, CORE.x)
 SRC_PAD = pya.DTrans(pya.DTrans.R90, pya.DVector(sum(SRC_STRAP) / 2 + PAD[1] / 2, CORE.y - 6.0 - PAD[0]))
@@ -71,7 +71,7 @@ via_columns("TopVia1", CORE.x, CORE.y + 54.92, CORE.x + 3.3, CORE.y + 164.08, 0.
 
 # OUT
 # East from the tank's TopMetal1 sheet to the IP's edge.
-out = core(124.0, 100.0, 135.6, 114.0)
+out = core(124.0, 100.0, 147.6, 114.0)
 drawing.box("TopMetal1", out.left, out.bottom, out.right, out.top)
 
 # IREF
@@ -123,6 +123,8 @@ drawing.label("SRC", "TopMetal2", src_centre.x, src_centre.y)
 drawing.label("OUT", "TopMetal1", out.right - 1.0, out.center().y)
 band = core_labels["BAND"][0]
 drawing.label("BAND", "Metal2", band.x, band.y)
+l5 = core_labels["L5"][0]
+drawing.label("L5", "Metal4", l5.x, l5.y)
 drawing.label("VDD", "Metal4", sum(VDD_TRUNK) / 2, CORE.y + 100.0)
 drawing.label("VSS", "Metal3", sum(VSS_TRUNK) / 2, CORE.y + 240.0)
 

@@ -60,7 +60,7 @@ drawing.box("Metal3", vss_tank.left, vss_tank.top - 1.0, vss_tank.right, 212.0)
 # A Metal5 rail at y 203 to 206 under the channel's other routes, reached from each pad by a via stack.
 VDD_RAIL = (203.0, 206.0)
 vdd_input, vdd_tank = pad(INPUT, 49.5, 168.8, 52.5, 200.0), north_pad(tank_labels, "VDD", 3.0)
-vdd_mirror = [pad(MIRROR, 0.0, 0.0, 3.0, 3.0), pad(MIRROR, 39.0, 0.0, 42.0, 3.0)]
+vdd_mirror = [pad(MIRROR, 0.0, 0.0, 3.0, 3.0), pad(MIRROR, 42.4, 0.0, 45.4, 3.0)]
 drawing.box("Metal5", vdd_mirror[1].left, VDD_RAIL[0], vdd_tank.right, VDD_RAIL[1])
 for box in vdd_mirror:
     drawing.via("Metal3", "Metal5", box.center().x, box.bottom + 1.0, 2, 2)
@@ -79,6 +79,24 @@ drawing.box("Metal2", band_mirror.left, band_mirror.bottom, TRUNK[1], band_mirro
 drawing.box("Metal2", band_input.left, 199.0, TRUNK[1], 202.0)
 drawing.box("Metal2", TRUNK[0], band_tank.bottom, band_tank.right, band_tank.top)
 
+# L5
+# A Metal4 trunk east of the BAND trunk, clear of every other route in the channel. lna_input's pin reaches it on
+# Metal5 over the channel's Metal2, Metal3 and Metal4, north of lna_input and under the VDD rail.
+l5_input, l5_tank, l5_mirror = pad(INPUT, 36.5, 191.5, 39.5, 200.0), pad(TANK, 0.0, 5.3, 3.0, 8.3), pad(MIRROR, 0.0, 16.4, 3.0, 19.4)
+L5_TRUNK = (58.6, 59.6)
+L5_BRIDGE = (200.6, 202.2)
+l5_x = sum(L5_TRUNK) / 2
+drawing.box("Metal4", L5_TRUNK[0], l5_tank.bottom, L5_TRUNK[1], l5_mirror.top)
+drawing.box("Metal2", L5_TRUNK[0], l5_tank.bottom, l5_tank.right, l5_tank.top)
+drawing.via("Metal2", "Metal4", l5_x, l5_tank.center().y, 2, 2)
+drawing.box("Metal2", l5_input.left, l5_input.bottom, l5_input.right, L5_BRIDGE[1])
+drawing.via("Metal2", "Metal5", l5_input.center().x, sum(L5_BRIDGE) / 2, 2, 2)
+drawing.box("Metal5", l5_input.left, L5_BRIDGE[0], L5_TRUNK[1], L5_BRIDGE[1])
+drawing.via("Metal4", "Metal5", l5_x, sum(L5_BRIDGE) / 2, 2, 2)
+drawing.box("Metal4", 50.0, l5_mirror.bottom, L5_TRUNK[1], l5_mirror.top)
+drawing.box("Metal2", l5_mirror.left, l5_mirror.bottom, 51.0, l5_mirror.top)
+drawing.via("Metal2", "Metal4", 50.5, l5_mirror.center().y, 2, 2)
+
 # PORTS
 drawing.label("RFIN", "Metal3", 1.5, 195.0)
 drawing.label("SRC", "Metal3", 1.5, 110.0)
@@ -86,6 +104,7 @@ drawing.label("OUT", "TopMetal1", 100.0, 108.0)
 iref = pad(MIRROR, 7.5, 69.3, 10.5, 72.3)
 drawing.label("IREF", "Metal3", iref.center().x, iref.center().y)
 drawing.label("BAND", "Metal2", sum(TRUNK) / 2, 150.0)
+drawing.label("L5", "Metal4", l5_x, 150.0)
 drawing.label("VDD", "Metal5", 80.0, sum(VDD_RAIL) / 2)
 drawing.label("VSS", "Metal3", 70.0, 210.5)
 

@@ -57,6 +57,17 @@ def contacts(x1, y1, x2, y2):
     cuts("Cont", 0.16, 0.18, x1, y1, x2, y2)
 
 
+def gate_tap(x, y, stub_to, up=True):
+    """A poly pad centred at (x, y), joined by a stub to a column's gate, with Metal1 and, if up, Metal2 over it."""
+    d.box("GatPoly", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    d.box("GatPoly", x, y - 0.1, stub_to, y + 0.1)
+    contacts(x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    d.box("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    if up:
+        via_row("Metal1", "Metal2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        d.box("Metal2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
 # FLOORPLAN
 WIDTH = 54.0
 HEIGHT = 200.0
@@ -199,15 +210,16 @@ join("Metal3", "Metal5", 0, COLUMN_TOP, SRC_EDGE - 1.3, 185.0)
 d.pcell("ptap1", MSW_X - 5.0, 183.25, w="5u", l="0.6u")
 
 # CEXT BANK
-d.pcell("cmim", 13.5, MSW_Y, w="17u", l="17u")
+CSW_X = 13.5
+CSW_SIDE = 19.6
+d.pcell("cmim", CSW_X, MSW_Y, w=f"{CSW_SIDE}u", l=f"{CSW_SIDE}u")
 d.box("Metal5", XSW_BAR[0], MSW_Y, 13.0, MSW_Y + 16.62)
-d.pcell("cmim", 0.6, 185.2, w="5u", l="5u")
 
 # RFIN
 d.box("TopMetal1", RFIN_X[0], COLUMN_TOP - 1.5, RFIN_X[1] + 1.2, 192.0)
 d.box("TopMetal1", RFIN_X[0], 172.0, 13.6, 176.0)
-d.box("TopMetal1", 13.48, MSW_Y - 0.02, 30.52, MSW_Y + 17.02)
-d.box("TopMetal1", 0, 185.0, RFIN_X[1], 193.8)
+d.box("TopMetal1", CSW_X - 0.02, MSW_Y - 0.02, CSW_X + CSW_SIDE + 0.02, MSW_Y + CSW_SIDE + 0.02)
+d.box("TopMetal1", 0, 191.5, RFIN_X[1] + 1.2, 193.8)
 join("Metal3", "TopMetal1", 0, 192.0, 3.5, 193.8)
 d.box("Metal3", 0, 192.0, 3.5, 198.0)
 join("Metal1", "Metal3", 2.6, 196.8, 3.5, 197.7)
@@ -224,59 +236,80 @@ d.box("Metal1", MSW_X - 5.0, 183.3, 47.0, 183.8)
 join("Metal1", "Metal3", 27.0, 183.2, 30.0, 184.2)
 d.box("Metal3", 27.0, 183.2, 30.0, HEIGHT)
 
-# BAND INVERTER AND PULL-UP
-d.box("NWell", 33.8, 167.5, 39.6, 175.2)
-d.pcell("pmos", 34.5, 169.0, w="0.5u", l="2u", ng=1)
-d.pcell("ntap1", 38.0, 169.0, w="1u", l="1u")
-d.pcell("pmos", 37.0, 172.5, w="2u", l="0.13u", ng=1)
-d.pcell("nmos", 43.0, 172.5, w="1u", l="0.13u", ng=1)
-d.pcell("ptap1", 45.0, 172.5, w="1u", l="1u")
+# DECODER
+# MPU and the ntap form the lowest row. The PMOS of the L5 inverter and of the NAND share the well on the row
+# above, their NMOS lie on the next row, and each column shares one gate (L5, L5B, BAND).
+P_ROW = 172.5
+N_ROW = 178.5
+L5_COLUMN, L5B_COLUMN, BAND_COLUMN = 36.5, 39.0, 41.5
+d.box("NWell", 34.9, 167.5, 43.2, 175.5)
+d.pcell("pmos", 35.6, 169.0, w="0.5u", l="2u", ng=1)
+d.pcell("ntap1", 39.1, 169.0, w="1u", l="1u")
+for column in (L5_COLUMN, L5B_COLUMN, BAND_COLUMN):
+    d.pcell("pmos", column, P_ROW, w="2u", l="0.13u", ng=1)
+    d.box("GatPoly", column + 0.34, P_ROW + 2.18, column + 0.47, N_ROW - 0.18)
+d.pcell("nmos", L5_COLUMN, N_ROW, w="1u", l="0.13u", ng=1)
+d.pcell("nmos", L5B_COLUMN, N_ROW, w="2u", l="0.13u", ng=1)
+d.pcell("nmos", BAND_COLUMN, N_ROW, w="2u", l="0.13u", ng=1)
+d.pcell("ptap1", 44.0, 179.0, w="1u", l="1u")
 
-# XSW to MPU
-d.box("Metal1", 33.0, 169.0, 34.73, 169.5)
-join("Metal1", "Metal5", 31.5, 168.5, 33.2, 170.5)
-d.box("Metal5", 31.0, 168.5, 33.2, 170.5)
+# XSW from the CSW bottom plate to MPU
+join("Metal1", "Metal5", 33.7, 168.5, 35.0, 170.5)
+d.box("Metal5", 33.0, 168.5, 35.0, 170.5)
+d.box("Metal1", 34.9, 169.0, 35.83, 169.5)
 
-# VDD
-d.box("Metal1", 36.95, 169.03, 51.5, 169.5)
-d.box("Metal1", 37.07, 169.03, 37.23, 172.6)
+# VDD to the PMOS sources
+d.box("Metal1", 38.05, 169.03, 51.5, 169.5)
+d.box("Metal1", 39.2, 169.5, 40.0, 171.9)
+d.box("Metal1", L5_COLUMN + 0.07, 171.5, BAND_COLUMN + 0.8, 171.9)
+for x in (L5_COLUMN + 0.07, L5B_COLUMN + 0.07, BAND_COLUMN + 0.58):
+    d.box("Metal1", x, 171.5, x + 0.16, P_ROW)
 join("Metal1", "Metal3", 49.5, 168.8, 52.5, 171.0)
 d.box("Metal3", 49.5, 168.8, 52.5, HEIGHT)
 
-# BANDB
-d.box("GatPoly", 35.0, 169.68, 35.6, 170.5)
-contacts(35.22, 170.22, 35.38, 170.38)
-d.box("Metal1", 35.1, 170.1, 35.5, 170.5)
-d.box("Metal1", 37.5, 170.1, 37.82, 170.5)
-d.box("Metal1", 37.58, 170.1, 37.74, 175.8)
-d.box("Metal2", 35.1, 170.1, 37.82, 170.5)
-via_row("Metal1", "Metal2", 35.15, 170.15, 35.45, 170.45)
-via_row("Metal1", "Metal2", 37.55, 170.15, 37.77, 170.45)
-d.box("Metal1", 33.9, 175.5, 43.74, 175.8)
-d.box("Metal1", 43.58, 173.4, 43.74, 175.8)
-d.box("Metal1", 33.9, 175.4, 34.6, 175.9)
-d.box("Metal1", 33.9, 184.4, 34.6, 184.9)
-d.box("Metal1", MSW_X - 5.51, 184.5, 34.6, 184.8)
-d.box("Metal2", 33.95, 175.4, 34.55, 184.9)
-via_row("Metal1", "Metal2", 34.0, 175.45, 34.5, 175.85)
-via_row("Metal1", "Metal2", 34.0, 184.45, 34.5, 184.85)
+# VSS to the NMOS sources
+for x in (L5_COLUMN + 0.07, BAND_COLUMN + 0.58):
+    d.box("Metal1", x, N_ROW + 0.5, x + 0.16, 183.3)
+d.box("Metal1", 44.08, 179.0, 44.92, 183.3)
+
+# L5
+gate_tap(36.1, 176.3, L5_COLUMN + 0.4)
+d.box("Metal2", 35.85, 176.05, 36.35, 192.0)
+d.box("Metal2", 35.85, 191.5, 39.5, 192.0)
+d.box("Metal2", 36.5, 191.5, 39.5, HEIGHT)
+
+# L5B
+d.box("Metal1", L5_COLUMN + 0.58, P_ROW + 2.0, L5_COLUMN + 0.74, N_ROW)
+gate_tap(38.6, 177.1, L5B_COLUMN + 0.4, up=False)
+d.box("Metal1", L5_COLUMN + 0.58, 176.95, 38.75, 177.25)
 
 # BAND
-d.box("GatPoly", 37.34, 171.6, 37.47, 172.4)
-d.box("GatPoly", 43.34, 171.6, 43.47, 172.4)
-d.box("GatPoly", 37.34, 171.6, 43.47, 171.8)
-d.box("GatPoly", 40.3, 171.45, 40.8, 171.95)
-contacts(40.47, 171.62, 40.63, 171.78)
-d.box("Metal1", 40.4, 171.55, 40.7, 171.85)
-via_row("Metal1", "Metal2", 40.45, 171.6, 40.65, 171.8)
-d.box("Metal2", 40.3, 171.5, 40.8, 192.0)
-d.box("Metal2", 40.3, 191.5, 48.5, 192.0)
+gate_tap(42.85, 177.1, BAND_COLUMN + 0.4)
+d.box("Metal2", 42.6, 176.85, 47.0, 177.35)
+d.box("Metal2", 46.5, 176.85, 47.0, 191.5)
 d.box("Metal2", 45.5, 191.5, 48.5, HEIGHT)
 
-# MNI source to its tie
-d.box("Metal1", 43.07, 171.0, 43.23, 172.6)
-d.box("Metal1", 43.07, 171.0, 45.92, 171.3)
-d.box("Metal1", 45.08, 171.0, 45.92, 183.8)
+# NANDMID
+for x in (L5B_COLUMN + 0.58, BAND_COLUMN + 0.07):
+    d.box("Metal1", x, N_ROW + 2.0, x + 0.16, 181.2)
+d.box("Metal1", L5B_COLUMN + 0.58, 180.9, BAND_COLUMN + 0.23, 181.2)
+
+# SEL1 to MPU, the NAND and the MSW gate strap
+d.box("Metal1", L5B_COLUMN + 0.07, 174.9, L5B_COLUMN + 0.23, N_ROW)
+for x in (L5B_COLUMN + 0.58, BAND_COLUMN + 0.07):
+    d.box("Metal1", x, P_ROW + 2.0, x + 0.16, 175.2)
+d.box("Metal1", L5B_COLUMN + 0.07, 174.9, BAND_COLUMN + 0.23, 175.2)
+via_row("Metal1", "Metal2", 40.5, 174.95, 40.7, 175.15)
+d.box("Metal2", 34.0, 174.85, 40.9, 175.25)
+d.box("GatPoly", 36.1, 169.68, 36.7, 170.5)
+contacts(36.32, 170.22, 36.48, 170.38)
+d.box("Metal1", 36.2, 170.1, 36.6, 170.5)
+via_row("Metal1", "Metal2", 36.25, 170.15, 36.55, 170.45)
+d.box("Metal2", 36.15, 170.1, 36.65, 175.25)
+d.box("Metal2", 33.95, 174.85, 34.55, 184.9)
+d.box("Metal1", 33.9, 184.4, 34.6, 184.9)
+d.box("Metal1", MSW_X - 5.51, 184.5, 34.6, 184.8)
+via_row("Metal1", "Metal2", 34.0, 184.45, 34.5, 184.85)
 
 # VCAS to the north edge
 d.box("Metal4", VCAS_X[0], COLUMN_TOP - 1.0, VCAS_X[1], HEIGHT)
@@ -289,6 +322,7 @@ d.label("OUT", "TopMetal1", WIDTH - 0.5, 107.0)
 d.label("VG", "Metal4", 43.5, HEIGHT - 0.5)
 d.label("VCAS", "Metal4", 9.5, HEIGHT - 0.5)
 d.label("BAND", "Metal2", 47.0, HEIGHT - 0.5)
+d.label("L5", "Metal2", 38.0, HEIGHT - 0.5)
 d.label("VDD", "Metal3", 51.0, HEIGHT - 0.5)
 d.label("VSS", "Metal3", 28.5, HEIGHT - 0.5)
 d.label("VSS", "Metal3", 27.0, 0.5)
@@ -309,7 +343,7 @@ d.write(output)
 #   total, pin joined along its edge                                                                     0.010
 #   total, pin tapped 20 um at mid-height  bus along, 2 x 55 um                                          0.068
 # Switch return: CSW bottom plate to MSW to SRC
-#   CSW bottom plate                       Metal5                     17.6       17.6        1/3         0.029
+#   CSW bottom plate                       Metal5                     20.2       20.2        1/3         0.029
 #   XSW bar, across                        Metal2-Metal5              1.5        16.6 run    0.09        0.002
 #   MSW drain straps, 16                   Metal2 | Metal3            0.28       2.2         7.9         0.022
 #   MSW drain fingers past the straps, 16  Metal1, half the current   0.22       1.3         6.0         0.021

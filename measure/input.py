@@ -1,7 +1,7 @@
 from table import Table, main
 
 CURRENT_TOLERANCE = 0.01  # servo error allowed on the stage current
-DESIGN = {"l2": 4.6e-3, "l1": 2.5e-3}
+DESIGN = {"l2": 4.6e-3, "l1": 2.5e-3, "l5": 4.85e-3}
 
 
 def measure(folder, band, centre):

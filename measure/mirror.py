@@ -12,7 +12,8 @@ def measure(folder, band, centre):
 
 
 def ratio(figures):
-    return [("ratio_l2_l1", figures["i_stage_l2_ma"] / figures["i_stage_l1_ma"])]
+    return [("ratio_l2_l1", figures["i_stage_l2_ma"] / figures["i_stage_l1_ma"]),
+            ("ratio_l5_l2", figures["i_stage_l5_ma"] / figures["i_stage_l2_ma"])]
 
 
 if __name__ == "__main__":

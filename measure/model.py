@@ -19,9 +19,10 @@ LOG_ERRORS = re.compile(
     r"undefined parameter|unable to open|could not find|is not a valid .* line|too (few|many) parameters for subcircuit|"
     r"no such (vector|command)")
 
-# TANH FIT
-ANGLES = 512  # points of one drive period in the describing function
-COMPRESSION = 10 ** (-1 / 20)  # 1 dB
+# LARGE-SIGNAL FITS
+CUBIC_SPAN = 0.1  # V either side of the bias over which the transconductor's odd part is fitted
+KNEE = (0.5, 0.9)  # shares of the idle stage current that place the output's knee
+LINEAR = 2.0  # V, a saturation voltage above this says the sweep has no third-order term
 
 
 def simulate(deck, folder):
@@ -58,35 +59,6 @@ def complex_at(table, centre, real, imag):
     return complex(table.at(centre, table[real]), table.at(centre, table[imag]))
 
 
-def describing(delta, current, amplitudes):
-    """Large-signal transconductance: the fundamental of the current for a cosine drive of each amplitude."""
-    angle = 2 * np.pi * np.arange(ANGLES) / ANGLES
-    return np.array([2 * np.mean(np.interp(amplitude * np.cos(angle), delta, current) * np.cos(angle)) / amplitude
-                     for amplitude in amplitudes])
-
-
-def first_drop(amplitudes, transconductance):
-    """The drive amplitude at which the large-signal transconductance has fallen 1 dB below its small-signal value."""
-    ratio = transconductance / transconductance[0]
-    below = np.nonzero(ratio <= COMPRESSION)[0]
-    if not len(below):
-        return None
-    index = below[0]
-    return float(np.interp(COMPRESSION, ratio[[index, index - 1]], amplitudes[[index, index - 1]]))
-
-
-def fit_saturation(delta, current):
-    """Saturation voltage isat/gm of the tanh whose large-signal transconductance falls 1 dB at the same drive as the
-    sweep's. The cosine weighting takes the odd part alone, so the stage's even-order terms drop out."""
-    amplitudes = np.linspace(1e-3, min(-delta[0], delta[-1]), 400)
-    drive = first_drop(amplitudes, describing(delta, current, amplitudes))
-    if drive is None:
-        raise MeasureError(f"the large-signal transconductance falls less than 1 dB up to {amplitudes[-1]:.3g} V")
-    unit = np.linspace(1e-3, 3, 3000)
-    shape = first_drop(unit, describing(np.linspace(-4, 4, 4001), np.tanh(np.linspace(-4, 4, 4001)), unit))
-    return drive / shape
-
-
 def fit_small_signal(folder, band, centre, bond_wire):
     inductance, quality = bond_wire
     omega = 2 * math.pi * centre
@@ -120,10 +92,18 @@ def fit_small_signal(folder, band, centre, bond_wire):
     return params
 
 
-def tank_load(params, centre, tank_inductor):
-    """The tank's resistance at resonance: rout beside the parallel loss of the bench's tank inductor."""
-    inductance, quality = tank_inductor
-    return 1 / (1 / params["rout"] + 1 / (2 * math.pi * centre * inductance * quality))
+def saturation_voltage(delta, current):
+    """The tanh's saturation voltage with the same third-order term as the odd part of the sweep, and so the same
+    IM3. A stage that expands (a positive cubic term) takes the tanh of the same size of term."""
+    inside = np.abs(delta) <= CUBIC_SPAN + 1e-9
+    odd = (current[inside] - current[inside][::-1]) / 2
+    basis = np.stack([delta[inside] ** power for power in (1, 3, 5, 7)], axis=1)
+    (linear, cubic, *_), *_ = np.linalg.lstsq(basis, odd, rcond=None)
+    if not linear > 0:
+        raise MeasureError(f"the sweep's slope {linear:.3g} S is not a transconductance")
+    if 3 * abs(cubic) * LINEAR ** 2 < linear:
+        raise MeasureError(f"the sweep's odd part has no third-order term up to a saturation voltage of {LINEAR:g} V")
+    return math.sqrt(linear / (3 * abs(cubic)))
 
 
 def fit_large_signal(folder, band, params):
@@ -132,12 +112,37 @@ def fit_large_signal(folder, band, params):
     delta = table.scale - table.scale[middle]
     if len(table.scale) % 2 != 1 or not np.allclose(delta, -delta[::-1], atol=1e-6):
         table.fail("the sweep is not centred on the bias")
-    saturation = fit_saturation(delta, table["iout"] - table["iout"][middle])
+    if delta[-1] < CUBIC_SPAN - 1e-9:
+        table.fail(f"the sweep reaches {delta[-1]:.3g} V either side of the bias, the fit needs {CUBIC_SPAN:g} V")
+    saturation = saturation_voltage(delta, table["iout"] - table["iout"][middle])
 
     # The sweep sets the saturation voltage. The current scale follows the small-signal gm, so that the
     # model's gain is the one fitted at RF.
     params["isat"] = params["gm"] * saturation
     params["idd"] = table["supply"][middle]
+
+
+def fit_knee(folder, band, params):
+    """The stage's idle current and the tanh knee that its current follows as OUT falls, from the swing sweep."""
+    table = Table(folder / f"swing_{band}.dat", "v-sweep", ["iout"])
+    current = table["iout"]
+    idle = current[-1]
+    if not idle > 0:
+        table.fail(f"stage current {idle:.3g} A at the top of the sweep does not flow into OUT")
+    share = current / idle
+    crossings = []
+    for level in KNEE:
+        below = np.nonzero(share < level)[0]
+        if not len(below) or below[-1] == len(share) - 1:
+            table.fail(f"the stage current never falls to {level:g} of its idle value")
+        index = below[-1]
+        crossings.append(float(np.interp(level, share[[index, index + 1]], table.scale[[index, index + 1]])))
+    half, high = crossings
+    if not high > half:
+        table.fail(f"the stage current reaches {KNEE[1]:g} of its idle value at {high:.3g} V, below its half at {half:.3g} V")
+    params["idc"] = idle
+    params["vknee"] = half
+    params["vwidth"] = (high - half) / math.atanh(2 * KNEE[1] - 1)
 
 
 def write_fit(path, fitted):
@@ -164,17 +169,17 @@ def main():
         given = Path(os.environ[variable])
         if given.resolve() != (folder / name).resolve() or not given.is_file():
             raise MeasureError(f"{variable} is {given}, the decks read {folder / name}")
-    bond_wire, tank_inductor = board_values("bond_wire", "ls"), board_values("tank_inductor", "lt")
+    bond_wire = board_values("bond_wire", "ls")
 
     # BLOCK RUNS
     for fixture in ("input", "output", "noise"):
         simulate(DECKS / f"{fixture}.sp", folder)
     fitted = {band: fit_small_signal(folder, band, centre, bond_wire) for band, centre in BANDS}
-    loads = " ".join(f"rload_{band}={tank_load(fitted[band], centre, tank_inductor):.6g}" for band, centre in BANDS)
-    (folder / "load.spice").write_text(f"* Written by measure/model.py: the tank's resistance at resonance\n.param {loads}\n")
-    simulate(DECKS / "tanh.sp", folder)
+    for fixture in ("tanh", "swing"):
+        simulate(DECKS / f"{fixture}.sp", folder)
     for band, _ in BANDS:
         fit_large_signal(folder, band, fitted[band])
+        fit_knee(folder, band, fitted[band])
     for band, params in fitted.items():
         print(f"fit {band}: " + ", ".join(f"{name} {value:.4g}" for name, value in params.items()))
     write_fit(folder / "fit.spice", fitted)

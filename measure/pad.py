@@ -1,7 +1,4 @@
-from table import BANDS, Table, main, shunt
-
-# L5 is printed beside the two signed-off bands, with no row yet.
-PAD_BANDS = BANDS + (("l5", 1.17645e9),)
+from table import Table, main, shunt
 
 
 def measure(folder, band, centre):
@@ -10,4 +7,4 @@ def measure(folder, band, centre):
 
 
 if __name__ == "__main__":
-    main(measure, bands=PAD_BANDS)
+    main(measure)

@@ -2,7 +2,7 @@ import numpy as np
 
 from table import Table, main
 
-END = 100e-6
+END = 60e-6
 PROBE = 30e-6
 POWER_WINDOW = 2e-6
 STARTED = (0.4, 2.5)  # final stage current over design current

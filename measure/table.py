@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-BANDS = (("l2", 1.2276e9), ("l1", 1.57542e9))
+BANDS = (("l2", 1.2276e9), ("l1", 1.57542e9), ("l5", 1.17645e9))
 HALF_WIDTH = 10.23e6
 
 # Numbers written by wrdata carry nine significant digits, so a sweep that

@@ -3,7 +3,7 @@ import pytest
 
 from test_measure_table import assert_fails, figures, replace_line, run_script, write_table
 
-CENTRES = {"l2": 1.2276e9, "l1": 1.57542e9}
+CENTRES = {"l2": 1.2276e9, "l1": 1.57542e9, "l5": 1.17645e9}
 EDGE = 10.23e6
 
 
@@ -25,20 +25,23 @@ def write_ac(folder, band, gain, s11_slope, low=-40e6, high=40e6, points=33):
 def folder(tmp_path):
     write_ac(tmp_path, "l2", 8 - 6j, -1e-9)
     write_ac(tmp_path, "l1", 3 + 4j, 1e-9)
+    write_ac(tmp_path, "l5", 12 + 5j, -2e-9)
     return tmp_path
 
 
 def test_gain_and_worst_s11(folder):
     result = run_script("ac", folder)
     values = figures(result)
-    assert list(values) == ["gain_l2_db", "s11_l2_db", "gain_l1_db", "s11_l1_db"]
+    assert list(values) == ["gain_l2_db", "s11_l2_db", "gain_l1_db", "s11_l1_db", "gain_l5_db", "s11_l5_db"]
     assert values["gain_l2_db"] == pytest.approx(20.0, abs=1e-4)
     assert values["gain_l1_db"] == pytest.approx(20 * np.log10(5), abs=1e-4)
+    assert values["gain_l5_db"] == pytest.approx(20 * np.log10(13), abs=1e-4)
 
     # worst S11 on the lower edge for l2 and the upper edge for l1
     worst = 20 * np.log10(0.1 + 1e-9 * EDGE)
     assert values["s11_l2_db"] == pytest.approx(worst, abs=1e-4)
     assert values["s11_l1_db"] == pytest.approx(worst, abs=1e-4)
+    assert values["s11_l5_db"] == pytest.approx(20 * np.log10(0.1 + 2e-9 * EDGE), abs=1e-4)
 
 
 def test_band_not_covered_fails(folder):

@@ -3,7 +3,7 @@ import pytest
 
 from test_measure_table import assert_fails, figures, replace_line, run_script, write_table
 
-BANDS = {"l2": 1.2276e9, "l1": 1.57542e9}
+BANDS = {"l2": 1.2276e9, "l1": 1.57542e9, "l5": 1.17645e9}
 
 
 def sweep(centre, half=10.23e6, points=21):
@@ -20,9 +20,19 @@ def write_input(folder, band, real, current):
 def test_input_real_part(tmp_path):
     write_input(tmp_path, "l2", 44.0, 4.6e-3)
     write_input(tmp_path, "l1", 52.0, 2.5e-3)
+    write_input(tmp_path, "l5", 39.0, 4.85e-3)
     values = figures(run_script("input", tmp_path))
     assert values == {"rin_l2_ohm": pytest.approx(44.0), "xin_l2_ohm": pytest.approx(-130.0),
-                      "rin_l1_ohm": pytest.approx(52.0), "xin_l1_ohm": pytest.approx(-130.0)}
+                      "rin_l1_ohm": pytest.approx(52.0), "xin_l1_ohm": pytest.approx(-130.0),
+                      "rin_l5_ohm": pytest.approx(39.0), "xin_l5_ohm": pytest.approx(-130.0)}
+
+
+def test_input_l5_at_l2_current_fails(tmp_path):
+    # A branch C that never turns on leaves L5 at the L2 current.
+    write_input(tmp_path, "l2", 44.0, 4.6e-3)
+    write_input(tmp_path, "l1", 52.0, 2.5e-3)
+    write_input(tmp_path, "l5", 39.0, 4.6e-3)
+    assert_fails(run_script("input", tmp_path), "input_l5.dat: stage current 4.6 mA, expected 4.85 mA")
 
 
 @pytest.mark.parametrize("band", ["l2", "l1"])
@@ -51,9 +61,11 @@ def write_tank(folder, band, capacitance, quality):
 def test_tank_capacitance_and_q(tmp_path):
     write_tank(tmp_path, "l2", 4.0e-12, 120.0)
     write_tank(tmp_path, "l1", 2.3e-12, 55.0)
+    write_tank(tmp_path, "l5", 4.4e-12, 90.0)
     values = figures(run_script("tank", tmp_path))
     assert values == {"c_l2_pf": pytest.approx(4.0, rel=1e-5), "q_l2": pytest.approx(120.0, rel=1e-5),
-                      "c_l1_pf": pytest.approx(2.3, rel=1e-5), "q_l1": pytest.approx(55.0, rel=1e-5)}
+                      "c_l1_pf": pytest.approx(2.3, rel=1e-5), "q_l1": pytest.approx(55.0, rel=1e-5),
+                      "c_l5_pf": pytest.approx(4.4, rel=1e-5), "q_l5": pytest.approx(90.0, rel=1e-5)}
 
 
 def test_tank_with_inductive_bank_fails(tmp_path):
@@ -74,13 +86,16 @@ def write_mirror(folder, band, current):
     write_table(folder / f"mirror_{band}.dat", {"i-sweep": reference, "i_stage": current * reference / 20e-6})
 
 
-@pytest.mark.parametrize("l2, l1", [(4.6e-3, 2.5e-3), (2.5e-3, 4.6e-3)])
-def test_mirror_ratio_in_either_order(tmp_path, l2, l1):
+@pytest.mark.parametrize("l2, l1, l5", [(4.6e-3, 2.5e-3, 4.85e-3), (2.5e-3, 4.6e-3, 2.4e-3)])
+def test_mirror_ratio_in_either_order(tmp_path, l2, l1, l5):
     write_mirror(tmp_path, "l2", l2)
     write_mirror(tmp_path, "l1", l1)
+    write_mirror(tmp_path, "l5", l5)
     values = figures(run_script("mirror", tmp_path))
     assert values["ratio_l2_l1"] == pytest.approx(l2 / l1, rel=1e-5)
+    assert values["ratio_l5_l2"] == pytest.approx(l5 / l2, rel=1e-5)
     assert values["i_stage_l2_ma"] == pytest.approx(1e3 * l2, rel=1e-5)
+    assert values["i_stage_l5_ma"] == pytest.approx(1e3 * l5, rel=1e-5)
 
 
 def test_mirror_with_no_current_fails(tmp_path):
@@ -105,9 +120,11 @@ def write_isolation(folder, band, peak_db, at=0.0):
 def test_isolation_highest_in_band(tmp_path):
     write_isolation(tmp_path, "l2", -40.0)
     write_isolation(tmp_path, "l1", -35.0, at=15e6)  # peak outside the band, edge at +10.23 MHz is highest
+    write_isolation(tmp_path, "l5", -37.0, at=-15e6)  # and here the lower edge
     values = figures(run_script("isolation", tmp_path))
     assert values["s12_l2_db"] == pytest.approx(-40.0, abs=1e-4)
     assert values["s12_l1_db"] == pytest.approx(-35.0 - 3 * (4.77 / 10) ** 2, abs=1e-3)
+    assert values["s12_l5_db"] == pytest.approx(-37.0 - 3 * (4.77 / 10) ** 2, abs=1e-3)
 
 
 def test_isolation_narrow_sweep_fails(tmp_path):

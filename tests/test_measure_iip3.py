@@ -4,7 +4,7 @@ import pytest
 from test_measure_table import assert_fails, figures, replace_line, run_script, write_table
 from test_measure_tone import times
 
-CENTRES = {"l2": 1.2276e9, "l1": 1.57542e9}
+CENTRES = {"l2": 1.2276e9, "l1": 1.57542e9, "l5": 1.17645e9}
 SPACING = 10.23e6
 
 
@@ -31,12 +31,14 @@ def expected(tone_in, tone_out, product):
 def test_lower_of_the_two_products(tmp_path):
     write_two_tone(tmp_path, "l2", 1e-4, 1e-3)
     write_two_tone(tmp_path, "l1", 1e-3, 1e-4)
+    write_two_tone(tmp_path, "l5", 3e-3, 6e-3)
     values = figures(run_script("iip3", tmp_path))
-    assert list(values) == ["iip3_l2_dbm", "iip3_l1_dbm"]
+    assert list(values) == ["iip3_l2_dbm", "iip3_l1_dbm", "iip3_l5_dbm"]
 
     # each product pairs with the tone next to it
     assert values["iip3_l2_dbm"] == pytest.approx(expected(0.012, 0.15, 1e-3), abs=0.02)
     assert values["iip3_l1_dbm"] == pytest.approx(expected(0.010, 0.10, 1e-3), abs=0.02)
+    assert values["iip3_l5_dbm"] == pytest.approx(expected(0.010, 0.10, 3e-3), abs=0.02)
 
 
 def test_record_without_settling_time_fails(tmp_path):

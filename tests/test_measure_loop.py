@@ -34,15 +34,18 @@ def write_loop(folder, band, shape, change=CHANGE, scale=None):
 def test_second_order_overshoot(tmp_path):
     write_loop(tmp_path, "l2", second_order(0.3))
     write_loop(tmp_path, "l1", second_order(0.6), change=-CHANGE)
+    write_loop(tmp_path, "l5", second_order(0.45))
     values = figures(run_script("loop", tmp_path))
-    assert list(values) == ["overshoot_l2_pct", "overshoot_l1_pct"]
+    assert list(values) == ["overshoot_l2_pct", "overshoot_l1_pct", "overshoot_l5_pct"]
     assert values["overshoot_l2_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.3 / np.sqrt(1 - 0.09)), abs=0.05)
     assert values["overshoot_l1_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.6 / np.sqrt(1 - 0.36)), abs=0.05)
+    assert values["overshoot_l5_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.45 / np.sqrt(1 - 0.2025)), abs=0.05)
 
 
 def test_overshoot_of_each_band_in_either_order(tmp_path):
     write_loop(tmp_path, "l2", second_order(0.6))
     write_loop(tmp_path, "l1", second_order(0.3))
+    write_loop(tmp_path, "l5", first_order())
     values = figures(run_script("loop", tmp_path))
     assert values["overshoot_l2_pct"] == pytest.approx(9.48, abs=0.05)
     assert values["overshoot_l1_pct"] == pytest.approx(37.2, abs=0.05)
@@ -51,9 +54,11 @@ def test_overshoot_of_each_band_in_either_order(tmp_path):
 def test_monotonic_step_reads_zero(tmp_path):
     write_loop(tmp_path, "l2", first_order())
     write_loop(tmp_path, "l1", first_order(), change=-CHANGE)
+    write_loop(tmp_path, "l5", first_order())
     values = figures(run_script("loop", tmp_path))
     assert values["overshoot_l2_pct"] == 0
     assert values["overshoot_l1_pct"] == 0
+    assert values["overshoot_l5_pct"] == 0
 
 
 def test_step_that_never_arrives_fails(tmp_path):

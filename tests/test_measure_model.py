@@ -52,6 +52,13 @@ def write_sweep(folder, band="l2", saturation=SATURATION, slope=40e-3):
           [[v, i, IDLE, 1.2] for v, i in zip(sweep, current)])
 
 
+def write_swing(folder, band="l2", knee=0.32, width=0.07, idle=4.6e-3):
+    """Stage current against OUT's voltage with a tanh knee and a little output conductance above it."""
+    out = np.linspace(0.0, 1.2, 121)
+    current = idle * (1 + np.tanh((out - knee) / width)) / 2 * (1 + 0.01 * (out - 1.2))
+    write(folder / f"swing_{band}.dat", ["v-sweep", "iout"], [[v, i] for v, i in zip(out, current)])
+
+
 def recovered(fitted, truth, tolerance=0.01):
     return all(abs(fitted[name] / truth[name] - 1) <= tolerance for name in truth)
 
@@ -64,12 +71,50 @@ def test_known_series_rc_tank_and_transconductance_are_recovered(tmp_path):
     assert recovered(fitted, TRUTH)
 
 
-def test_saturation_and_idle_current_are_recovered(tmp_path):
-    write_sweep(tmp_path)
+@pytest.mark.parametrize("saturation", [0.12, 0.4])
+def test_saturation_and_idle_current_are_recovered(tmp_path, saturation):
+    write_sweep(tmp_path, saturation=saturation)
     params = dict(TRUTH)
     model.fit_large_signal(tmp_path, "l2", params)
-    assert params["isat"] == pytest.approx(TRUTH["gm"] * SATURATION, rel=0.01)
+    assert params["isat"] == pytest.approx(TRUTH["gm"] * saturation, rel=0.01)
     assert params["idd"] == pytest.approx(IDLE, rel=1e-6)
+
+
+def test_expanding_stage_takes_the_tanh_of_the_same_third_order_term(tmp_path):
+    sweep = 0.6 + np.linspace(-0.2, 0.2, 81)
+    delta = sweep - 0.6
+    current = 5e-3 + 40e-3 * (delta + delta ** 3 / (3 * 0.25 ** 2))
+    write(tmp_path / "tanh_l2.dat", ["v-sweep", "iout", "supply"], [[v, i, IDLE] for v, i in zip(sweep, current)])
+    params = dict(TRUTH)
+    model.fit_large_signal(tmp_path, "l2", params)
+    assert params["isat"] == pytest.approx(TRUTH["gm"] * 0.25, rel=1e-3)
+
+
+def test_knee_and_stage_current_are_recovered(tmp_path):
+    write_swing(tmp_path)
+    params = {}
+    model.fit_knee(tmp_path, "l2", params)
+    assert params["idc"] == pytest.approx(4.6e-3, rel=1e-6)
+    assert params["vknee"] == pytest.approx(0.32, abs=0.005)
+    assert params["vwidth"] == pytest.approx(0.07, rel=0.05)
+
+
+def test_knee_twice_as_wide_is_caught(tmp_path):
+    write_swing(tmp_path, width=0.14)
+    params = {}
+    model.fit_knee(tmp_path, "l2", params)
+    assert params["vwidth"] == pytest.approx(0.14, rel=0.05)
+
+
+def test_stage_that_never_falls_is_refused(tmp_path):
+    write_swing(tmp_path, knee=-1.0)
+    with pytest.raises(MeasureError, match="never falls"):
+        model.fit_knee(tmp_path, "l2", {})
+
+
+def test_missing_swing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        model.fit_knee(tmp_path, "l2", {})
 
 
 def test_a_factor_of_two_in_the_transconductance_is_caught(tmp_path):
@@ -84,15 +129,9 @@ def test_a_factor_of_two_in_the_tank_is_caught(tmp_path):
     assert not recovered(model.fit_small_signal(tmp_path, "l2", CENTRE, BOND_WIRE), TRUTH)
 
 
-def test_tank_load_is_rout_beside_the_inductor_loss():
-    load = model.tank_load({"rout": 1000.0}, CENTRE, (3.8e-9, 8.0))
-    parallel = 2 * math.pi * CENTRE * 3.8e-9 * 8.0
-    assert load == pytest.approx(1000.0 * parallel / (1000.0 + parallel))
-
-
 def test_linear_sweep_is_refused(tmp_path):
     write_sweep(tmp_path, saturation=1e3)
-    with pytest.raises(MeasureError, match="falls less than 1 dB"):
+    with pytest.raises(MeasureError, match="no third-order term"):
         model.fit_large_signal(tmp_path, "l2", dict(TRUTH))
 
 
@@ -129,13 +168,13 @@ def test_off_centre_sweep_fails(tmp_path):
         model.fit_large_signal(tmp_path, "l2", dict(TRUTH))
 
 
-def test_fit_file_holds_every_parameter_of_both_bands(tmp_path):
-    params = dict(TRUTH, isat=5e-3, idd=4e-3)
-    model.write_fit(tmp_path / "fit.spice", {"l2": params, "l1": params})
+def test_fit_file_holds_every_parameter_of_every_band(tmp_path):
+    params = dict(TRUTH, isat=5e-3, idd=4e-3, idc=3.9e-3, vknee=0.3, vwidth=0.08)
+    model.write_fit(tmp_path / "fit.spice", {"l2": params, "l1": params, "l5": params})
     line = (tmp_path / "fit.spice").read_text().splitlines()[-1]
     written = set(re.findall(r"(\w+)=", line))
-    declared = set(re.findall(r"parameter real (\w+)_l[12] ", (ROOT / "model" / "klaro_lna.va").read_text()))
-    assert written == {f"{name}_{band}" for name in declared for band in ("l2", "l1")}
+    declared = set(re.findall(r"parameter real (\w+)_l[125] ", (ROOT / "model" / "klaro_lna.va").read_text()))
+    assert written == {f"{name}_{band}" for name in declared for band in ("l2", "l1", "l5")}
 
 
 # INCLUDE ORDER

@@ -4,7 +4,7 @@ import pytest
 from test_measure_table import assert_fails, figures, replace_line, run_script, write_raw, write_table
 
 BOLTZMANN = 1.380649e-23
-CENTRES = {"l2": 1.2276e9, "l1": 1.57542e9}
+CENTRES = {"l2": 1.2276e9, "l1": 1.57542e9, "l5": 1.17645e9}
 EDGE = 10.23e6
 
 
@@ -29,20 +29,24 @@ def write_resistor(folder, band, kelvin, slope=0.0, low=-30e6, high=30e6, gain=1
 def test_resistor_at_two_temperatures(tmp_path):
     write_resistor(tmp_path, "l2", 300.15)
     write_resistor(tmp_path, "l1", 358.15)
+    write_resistor(tmp_path, "l5", 290.0)
     values = figures(run_script("noise", tmp_path))
-    assert list(values) == ["nf_l2_db", "rg_share_l2_pct", "nf_l1_db", "rg_share_l1_pct"]
+    assert list(values) == ["nf_l2_db", "rg_share_l2_pct", "nf_l1_db", "rg_share_l1_pct", "nf_l5_db", "rg_share_l5_pct"]
     assert values["nf_l2_db"] == pytest.approx(3.0856, abs=1e-3)
     assert values["nf_l1_db"] == pytest.approx(3.4928, abs=1e-3)
+    assert values["nf_l5_db"] == pytest.approx(3.0103, abs=1e-3)
 
 
 @pytest.mark.parametrize("slope", [-1e-6, 1e-6])
 def test_worst_point_on_either_edge(tmp_path, slope):
     write_resistor(tmp_path, "l2", 290.0, slope)
     write_resistor(tmp_path, "l1", 290.0, -slope)
+    write_resistor(tmp_path, "l5", 290.0, slope)
     values = figures(run_script("noise", tmp_path))
     worst = 10 * np.log10(1 + (290.0 + 1e-6 * EDGE) / 290)
     assert values["nf_l2_db"] == pytest.approx(worst, abs=1e-4)
     assert values["nf_l1_db"] == pytest.approx(worst, abs=1e-4)
+    assert values["nf_l5_db"] == pytest.approx(worst, abs=1e-4)
 
 
 def test_band_not_covered_fails(tmp_path):
@@ -61,9 +65,11 @@ def test_garbled_line_fails(tmp_path):
 def test_gate_resistance_share(tmp_path):
     write_resistor(tmp_path, "l2", 300.15, gate_share=0.04)
     write_resistor(tmp_path, "l1", 300.15, gate_share=0.09, gain=20.0)
+    write_resistor(tmp_path, "l5", 300.15, gate_share=0.16, gain=5.0)
     values = figures(run_script("noise", tmp_path))
     assert values["rg_share_l2_pct"] == pytest.approx(4.0, rel=1e-4)
     assert values["rg_share_l1_pct"] == pytest.approx(9.0, rel=1e-4)
+    assert values["rg_share_l5_pct"] == pytest.approx(16.0, rel=1e-4)
 
 
 def test_gate_noise_above_total_fails(tmp_path):

@@ -62,10 +62,11 @@ def test_matched_attenuator_picks_worst_point(tmp_path):
     falling[[0, -1]] = 0.95
     attenuator(tmp_path / "sp_l2.s2p", rising, frequency)
     attenuator(tmp_path / "sp_l1.s2p", falling, frequency)
+    attenuator(tmp_path / "sp_l5.s2p", rising[::-1], frequency)
 
     values = figures(run_script("sparams", tmp_path))
-    assert list(values) == ["kmin_l2", "b1min_l2", "kmin_l1", "b1min_l1"]
-    for band in ("l2", "l1"):
+    assert list(values) == ["kmin_l2", "b1min_l2", "kmin_l1", "b1min_l1", "kmin_l5", "b1min_l5"]
+    for band in ("l2", "l1", "l5"):
         assert values[f"kmin_{band}"] == pytest.approx((1 + 0.5 ** 4) / (2 * 0.5 ** 2), rel=1e-4)
         assert values[f"b1min_{band}"] == pytest.approx(1 - 0.5 ** 4, rel=1e-4)
 
@@ -74,6 +75,7 @@ def test_potentially_unstable_two_port(tmp_path):
     frequency = sweep(0.1e9, 10e9)
     write_s2p(tmp_path / "sp_l2.s2p", frequency, 0.9, 4.0, 0.2, 0.5)
     write_s2p(tmp_path / "sp_l1.s2p", frequency, 0.5, 4.0, -0.2, 0.9)
+    write_s2p(tmp_path / "sp_l5.s2p", frequency, 0.9, 4.0, 0.2, 0.5)
     values = figures(run_script("sparams", tmp_path))
 
     # the second file swaps S11 with S22 and the sign of S12, which moves both figures
@@ -81,10 +83,11 @@ def test_potentially_unstable_two_port(tmp_path):
     assert values["b1min_l2"] == pytest.approx(1.4375, rel=1e-4)
     assert values["kmin_l1"] == pytest.approx(1.5025 / 1.6, rel=1e-4)
     assert values["b1min_l1"] == pytest.approx(-1.1225, rel=1e-4)
+    assert values["kmin_l5"] == values["kmin_l2"]
 
 
 def test_ngspice_wrs2p_file(tmp_path):
-    for band in ("l2", "l1"):
+    for band in ("l2", "l1", "l5"):
         shutil.copy(CASES / "sp_rc.touchstone", tmp_path / f"sp_{band}.s2p")
     values = figures(run_script("sparams", tmp_path))
 

@@ -79,9 +79,9 @@ def noise_parts(frequency, gates):
             "onoise_n.xdut.x1.nsg13_lv_nmos_idid": np.full_like(frequency, 5e-9)}
 
 
-def noise_pair(folder):
+def noise_bands(folder):
     frequency = np.linspace(1.1e9, 1.7e9, 601)
-    for band in ("l2", "l1"):
+    for band in ("l2", "l1", "l5"):
         write_table(folder / f"noise_{band}.dat", noise_columns(frequency))
         write_raw(folder / f"noise_{band}.raw", noise_parts(frequency, 2e-9))
 
@@ -98,12 +98,12 @@ def test_missing_folder_fails(tmp_path):
 
 # FOLDER CHOICE
 def test_folder_from_environment(tmp_path):
-    noise_pair(tmp_path)
-    assert set(figures(run_script("noise", env={"SIGNOFF_DIR": str(tmp_path)}))) == {"nf_l2_db", "rg_share_l2_pct", "nf_l1_db", "rg_share_l1_pct"}
+    noise_bands(tmp_path)
+    assert set(figures(run_script("noise", env={"SIGNOFF_DIR": str(tmp_path)}))) == {"nf_l2_db", "rg_share_l2_pct", "nf_l1_db", "rg_share_l1_pct", "nf_l5_db", "rg_share_l5_pct"}
 
 
 def test_folder_defaults_to_working_directory(tmp_path):
-    noise_pair(tmp_path)
+    noise_bands(tmp_path)
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = subprocess.run([sys.executable, str(ROOT / "measure" / "noise.py")], cwd=tmp_path,
                             capture_output=True, text=True, env=env, timeout=120)
@@ -121,7 +121,7 @@ def test_folder_defaults_to_working_directory(tmp_path):
     (0, " time inoise onoise"),
 ])
 def test_bad_record_fails(tmp_path, line, text):
-    noise_pair(tmp_path)
+    noise_bands(tmp_path)
     replace_line(tmp_path / "noise_l1.dat", line, text)
     result = run_script("noise", tmp_path)
     assert result.returncode != 0
@@ -130,12 +130,12 @@ def test_bad_record_fails(tmp_path, line, text):
 
 
 def test_reversed_sweep_fails(tmp_path):
-    noise_pair(tmp_path)
+    noise_bands(tmp_path)
     write_table(tmp_path / "noise_l2.dat", noise_columns(np.linspace(1.7e9, 1.1e9, 601)))
     assert_fails(run_script("noise", tmp_path), "not increasing")
 
 
 def test_single_row_fails(tmp_path):
-    noise_pair(tmp_path)
+    noise_bands(tmp_path)
     write_table(tmp_path / "noise_l2.dat", noise_columns([1.2276e9]))
     assert_fails(run_script("noise", tmp_path), "at least 2")

@@ -3,7 +3,7 @@ import pytest
 
 from test_measure_table import assert_fails, figures, replace_line, run_script, write_table
 
-CENTRES = {"l2": 1.2276e9, "l1": 1.57542e9}
+CENTRES = {"l2": 1.2276e9, "l1": 1.57542e9, "l5": 1.17645e9}
 
 
 def times(end, step, seed=1):
@@ -28,10 +28,12 @@ def write_tone(folder, band, gain, periods=12.3):
 def test_gain(tmp_path):
     write_tone(tmp_path, "l2", 12.0)
     write_tone(tmp_path, "l1", 0.5)
+    write_tone(tmp_path, "l5", 3.0)
     values = figures(run_script("tone", tmp_path))
-    assert list(values) == ["gain_l2_db", "gain_l1_db"]
+    assert list(values) == ["gain_l2_db", "gain_l1_db", "gain_l5_db"]
     assert values["gain_l2_db"] == pytest.approx(20 * np.log10(12.0), abs=0.01)
     assert values["gain_l1_db"] == pytest.approx(20 * np.log10(0.5), abs=0.01)
+    assert values["gain_l5_db"] == pytest.approx(20 * np.log10(3.0), abs=0.01)
 
 
 def test_too_few_periods_fails(tmp_path):

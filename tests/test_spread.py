@@ -6,14 +6,14 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "records"))
 
 import spread  # noqa: E402
 from table import MeasureError  # noqa: E402
 from test_measure_table import replace_line, write_table  # noqa: E402
 
-PRINTED = """ac tt iref=2.177e-05: power_l2_mw=5.7662, power_l1_mw=3.0904, gain_l2_db=21.852, s11_l2_db=-13.584, gain_l1_db=20.867, s11_l1_db=-10.378
-function tt iref=2.177e-05: gain_l2_db=22.31, gain_l1_db=21.04
+PRINTED = """ac tt iref=2.177e-05: power_l2_mw=5.7662, power_l1_mw=3.0904, gain_l2_db=21.852, s11_l2_db=-13.584, gain_l1_db=20.867, s11_l1_db=-10.378, power_l5_mw=6.0412, gain_l5_db=22.143, s11_l5_db=-15.021
+function tt iref=2.177e-05: gain_l2_db=22.31, gain_l1_db=21.04, gain_l5_db=22.62
 row gain_l2, met: 21.852 dB (at least 18) at tt iref=2.177e-05
 """
 
@@ -86,7 +86,9 @@ def test_amplifier_figures():
     found = spread.amplifier_figures(PRINTED)
     assert found["ac"]["gain_l2_db"] == pytest.approx(21.852)
     assert found["ac"]["power_l1_mw"] == pytest.approx(3.0904)
-    assert found["function"] == {"gain_l2_db": pytest.approx(22.31), "gain_l1_db": pytest.approx(21.04)}
+    assert found["ac"]["gain_l5_db"] == pytest.approx(22.143)
+    assert found["function"] == {"gain_l2_db": pytest.approx(22.31), "gain_l1_db": pytest.approx(21.04),
+                                 "gain_l5_db": pytest.approx(22.62)}
 
 
 def test_amplifier_missing_figure_fails():

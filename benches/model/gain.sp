@@ -3,7 +3,7 @@
 .include cells.spice
 .include benches/board.spice
 .include benches/fixture.spice
-.param band=0 f0=1.2276e9
+.param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}
 V1 emf 0 dc 0 ac 1
 RS emf in 50

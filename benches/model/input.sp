@@ -3,14 +3,16 @@
 .include header.spice
 .include cells.spice
 .include benches/board.spice
-.param band=0 f0=1.2276e9
+.param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}
 EBAND bandsrc 0 vdd 0 {band}
 RBAND bandsrc band 1k
+EL5 l5src 0 vdd 0 {l5}
+RL5 l5src l5 1k
 VOUT vdd out 0
 XLS src 0 bond_wire f0={f0}
 IIN 0 rfin dc 0 ac 1
-XDUT rfin src out band vdd 0 klaro_lna
+XDUT rfin src out band l5 vdd 0 klaro_lna
 
 .control
 set wr_singlescale
@@ -34,5 +36,17 @@ let zin_im = imag(v(rfin))
 let gm_re = real(i(vout) / v(rfin))
 let gm_im = imag(i(vout) / v(rfin))
 wrdata input_l1.dat zin_re zin_im gm_re gm_im
+
+* L5
+alterparam band=0
+alterparam l5=1
+alterparam f0=1.17645e9
+reset
+ac lin 3 1.17545e9 1.17745e9
+let zin_re = real(v(rfin))
+let zin_im = imag(v(rfin))
+let gm_re = real(i(vout) / v(rfin))
+let gm_im = imag(i(vout) / v(rfin))
+wrdata input_l5.dat zin_re zin_im gm_re gm_im
 .endc
 .end

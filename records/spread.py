@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 from model import simulate  # noqa: E402
 from table import BANDS, MeasureError, Table  # noqa: E402
 
-RECORDS = ROOT / "benches" / "records"
+RECORDS = ROOT / "records"
 OUT = ROOT / "build" / "spread"
 REPORT = ROOT / "doc" / "spread.rst"
 LIMITS = ROOT / "signoff" / "klaro_lna.limits.toml"
@@ -220,7 +220,7 @@ def run_amplifier(case):
     side = case["side"].replace(" ", "").replace("+", "plus").replace("-", "minus")
     label = f"{case['corner']}_{case['reference'].replace(' ', '_')}_{side}"
     out = OUT / "amplifier" / label
-    command = ["signoff", "sim", "benches/spread.toml", "ac", "function", "--corner", case["corner"], "--samples", "0",
+    command = ["signoff", "sim", "records/spread.toml", "ac", "function", "--corner", case["corner"], "--samples", "0",
                "--at", f"iref={case['iref']:.6g}", "-j", "1", "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = OUT / "amplifier" / f"{label}.log"
@@ -370,7 +370,7 @@ def micro(value):
 def write_report(record):
     refs, runs, decision = record["references"], record["amplifier"], record["decision"]
     text = ["IREF spread record", "==================", "",
-            f"This file was made by model/spread.py (``make spread``) in a run started {record['started']}, which took "
+            f"This file was made by records/spread.py (``make spread``) in a run started {record['started']}, which took "
             f"{record['minutes']:.1f} minutes of wall time, on commit {record['checkout']['commit']}"
             + (f" with uncommitted changes to {', '.join(record['checkout']['changed'])}" if record["checkout"]["changed"]
                else "") + ". It is edited through the script, not by hand.", "",
@@ -379,7 +379,7 @@ def write_report(record):
             "corners move both thresholds together and do not show the spread of that difference, so this record draws "
             "it from the kit's global statistical models (mos_tt_stat and res_typ_stat). The textbook candidate has MN2 "
             "four times wider than MN1 at the same L of 4 um, and R1 of rppd (w 2 um, l 26.5 um) sized so that IREF at "
-            "tt matches today's. It lives in benches/records/spread_textbook.spice only.", "",
+            "tt matches today's. It lives in records/spread_textbook.spice only.", "",
             "We chose rppd alone for the candidate's R1 because its global sigma (3.3%) is smaller than rsil's (4.7%), "
             "IREF of a weakly inverted beta multiplier goes nearly as 1/R1, and 26.5 um of rppd takes about 13 squares "
             "where rsil would need some 500. Its low TC makes the current rise with temperature, which holds IREF at "
@@ -424,7 +424,7 @@ def write_report(record):
                      f"{function['gain_l1_db']:.2f}", f"{ac['s11_l2_db']:.2f}", f"{ac['s11_l1_db']:.2f}",
                      f"{ac['power_l2_mw']:.3f}", f"{ac['power_l1_mw']:.3f}"])
     text += ["The whole amplifier at the spread extremes", "------------------------------------------", "",
-             "These runs use a stand-in top (benches/records/spread_top.spice), a bench-side record tool and not the IP. "
+             "These runs use a stand-in top (records/spread_top.spice), a bench-side record tool and not the IP. "
              "It is today's klaro_lna with bias_ref replaced by an ideal sink from IREF, and RFIN and SRC loaded with "
              "100 fF each (their budget) in place of today's 40 fF estimates. The core is the extracted lna_core. The "
              "sink carries today's corner IREF from the table above times 1 -3 or +3 sigma/mean of each candidate, at "
@@ -434,7 +434,7 @@ def write_report(record):
              "EMF, S11 in dB and power in mW.", "",
              table_rst(["corner", "reference", "case", "IREF uA", "ac L2", "ac L1", "function L2", "function L1", "S11 L2",
                         "S11 L1", "power L2", "power L1"], rows),
-             "Each row is one run of ``signoff sim benches/spread.toml ac function --corner CORNER --samples 0 "
+             "Each row is one run of ``signoff sim records/spread.toml ac function --corner CORNER --samples 0 "
              "--at iref=AMPS -j 1 --out build/spread/amplifier/NAME``.", ""]
 
     found, reach = margins(runs), decision["sigmas"]
@@ -500,8 +500,8 @@ def checkout():
                              capture_output=True, text=True)
     if commit.returncode != 0 or changed.returncode != 0:
         raise MeasureError("git can't name the checkout's commit")
-    names = [line[3:] for line in changed.stdout.splitlines() if not line[3:].startswith("benches/records/spread_")]
-    return {"commit": commit.stdout.strip(), "changed": [name for name in names if name != "benches/spread.toml"]}
+    names = [line[3:] for line in changed.stdout.splitlines() if not line[3:].startswith("records/spread_")]
+    return {"commit": commit.stdout.strip(), "changed": [name for name in names if name != "records/spread.toml"]}
 
 
 def main():

@@ -1,5 +1,5 @@
 * klaro-lna spread record: ac gain, S11 and supply power of the stand-in top with an ideal reference
-.include benches/records/spread_top.spice
+.include records/spread_top.spice
 .include benches/board.spice
 .include benches/fixture.spice
 .param band=0 f0=1.2276e9

@@ -1,6 +1,6 @@
 * klaro-lna record: one tone at one band centre on the transistors, at one level
 * The records script runs a copy for each band and level, with this .param line rewritten.
-.param band=0 f0=1.2276e9 level=-35
+.param band=0 l5=0 f0=1.2276e9 level=-35
 .include header.spice
 .include cells.spice
 .include benches/board.spice

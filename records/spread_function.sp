@@ -1,5 +1,5 @@
 * klaro-lna spread record: a 1 mV tone through the stand-in top with an ideal reference, in transient
-.include benches/records/spread_top.spice
+.include records/spread_top.spice
 .include benches/board.spice
 .include benches/fixture.spice
 .param band=0 f0=1.2276e9

@@ -64,8 +64,9 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # RUNS
+# Every bench of the whole amplifier at tt, side by side, without mismatch samples.
 sim: netlists layout model venv
-	@for bench in $(BENCHES); do signoff sim signoff/klaro_lna.toml $$bench --corner tt || exit 1; done
+	signoff sim signoff/klaro_lna.toml $(BENCHES) --corner tt --samples 0
 
 # Run once outside CI before the corners close, and record the result in doc/crossings.rst.
 crossings: netlists venv

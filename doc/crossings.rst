@@ -3,10 +3,10 @@ Crossings
 
 The four sign-off corners pair slow transistors with slow passives and fast with fast. We also ran the crossings that
 the ranges allow, once and outside CI, with the benches of ``make crossings`` (records/crossings.toml, no mismatch) on
-2026-12-24 from 09:06 to 09:20 UTC, on one extraction of the whole IP with its pads and bias_ref drawn. The runs went
-through ``signoff sim`` one bench and one crossing at a time, one after another. iip3 and loop were not run there.
-Earlier runs on the schematics (2026-12-23) and on the extracted core with bias_ref as a schematic (2026-12-24) held
-every limit too and are replaced by this one.
+2026-12-24 from 17:14 to 17:33 UTC, on one extraction of the whole IP with the third band and the board of Ls
+1.12 nH and Lt 4.6 nH. The runs went through ``signoff sim`` one bench and one crossing at a time, one after another,
+beside the records run. iip3 and loop were not run there. The earlier crossing runs, on the dual-band IP and its
+older boards, held every limit too and are replaced by this one.
 
 .. list-table::
    :header-rows: 1
@@ -30,51 +30,52 @@ every limit too and are replaced by this one.
      - ss_cold_bcs
      - ff_cold_wcs
      - ss_hot_bcs
-   * - gain L2 / L1 (dB)
-     - 20.33 / 20.02
-     - 22.12 / 21.85
-     - 20.31 / 20.09
-     - 21.43 / 21.44
-   * - S11 L2 / L1, worst in band (dB)
-     - -8.5 / -9.6
-     - -10.9 / -11.8
-     - -15.3 / -14.2
-     - -9.5 / -10.7
-   * - NF L2 / L1, worst in band (dB)
-     - 1.05 / 1.42
-     - 0.60 / 0.84
-     - 0.66 / 0.96
-     - 0.96 / 1.28
-   * - K min L2 / L1
-     - 4.51 / 2.26
-     - 4.44 / 1.85
-     - 5.80 / 2.79
-     - 4.40 / 1.99
-   * - B1 min L2 / L1
-     - 0.051 / 0.012
-     - 0.046 / 0.008
-     - 0.035 / 0.010
-     - 0.054 / 0.010
-   * - settle L2 / L1 (%)
-     - < 1e-6
-     - < 1e-6
-     - < 2e-6
-     - < 1e-6
-   * - supply power L2 / L1 (mW)
-     - 4.69 / 2.54
-     - 5.81 / 3.13
-     - 5.47 / 2.95
-     - 6.01 / 3.25
-   * - tone gain in transient L2 / L1 (dB)
-     - 20.60 / 20.16
-     - 22.40 / 21.98
-     - 19.79 / 19.41
-     - 21.69 / 21.54
+   * - gain L2 / L1 / L5 (dB)
+     - 20.51 / 21.06 / 20.68
+     - 22.20 / 22.79 / 22.37
+     - 20.29 / 20.83 / 20.71
+     - 21.58 / 22.37 / 21.72
+   * - S11 L2 / L1 / L5, worst in band (dB)
+     - -11.7 / -11.5 / -10.2
+     - -16.2 / -13.9 / -13.0
+     - -16.0 / -17.5 / -18.3
+     - -13.8 / -13.0 / -11.4
+   * - NF L2 / L1 / L5, worst in band (dB)
+     - 1.11 / 1.45 / 1.07
+     - 0.64 / 0.87 / 0.62
+     - 0.74 / 0.98 / 0.69
+     - 1.03 / 1.31 / 0.99
+   * - K min L2 / L1 / L5
+     - 4.70 / 2.05 / 4.41
+     - 4.55 / 1.69 / 4.27
+     - 6.21 / 2.46 / 5.62
+     - 4.50 / 1.83 / 4.29
+   * - B1 min L2 / L1 / L5
+     - 0.052 / 0.013 / 0.051
+     - 0.047 / 0.009 / 0.046
+     - 0.037 / 0.012 / 0.035
+     - 0.056 / 0.011 / 0.055
+   * - settle L2 / L1 / L5 (%)
+     - < 2e-7
+     - < 2e-7
+     - < 9e-7
+     - < 7e-8
+   * - supply power L2 / L1 / L5 (mW)
+     - 4.68 / 2.54 / 4.89
+     - 5.80 / 3.12 / 6.06
+     - 5.45 / 2.94 / 5.70
+     - 5.99 / 3.24 / 6.26
+   * - tone gain in transient L2 / L1 / L5 (dB)
+     - 20.59 / 21.13 / 20.77
+     - 22.29 / 22.85 / 22.46
+     - 20.19 / 20.69 / 20.61
+     - 21.66 / 22.43 / 21.80
 
-Every figure holds its every-corner limit at every crossing. The tightest is S11 in L2 at ff_hot_low, -8.5 dB against
--8 dB, where the MIM's best case moves the input resonance up, as at ff_cold. The L1 K falls to 1.85 at
-ss_cold_bcs, still well above 1. No case was taken further, so no new row was added, and the S11 margin at
-ff_hot_low stands in the pending list with the S11 target.
+Every figure holds its every-corner limit at every crossing. The tightest is S11 in L5 at ff_hot_low, -10.2 dB
+against -8 dB, where the MIM's best case moves the input resonance up, as at ff_cold. The longer Ls moved it from the
+-8.5 dB that the old board read there. The L1 K falls to 1.69 at ss_cold_bcs, still well above 1. No case was taken
+further, so no new row was added.
 
-The switch-node check of the design review (both pull-ups within 0.2 V of VDD in L1 at ff_hot_low) was made on the
-schematic run of 2026-12-23, which read 1.058 V and 1.074 V with VDD at 1.08 V. It was not repeated on the extraction.
+The switch-node check of the design review (each pull-up within 0.2 V of VDD in L1 at ff, 85 C, 1.08 V) was made on
+lna_tank's own extraction with an operating point, which read XT 24 mV and X5 8 mV below VDD. The Cext switch node
+was checked on the dual-band schematics of 2026-12-23. Neither was repeated on the whole IP.

@@ -1,16 +1,18 @@
 klaro-lna datasheet
 ===================
 
-klaro-lna is a dual-band GNSS low-noise amplifier for IHP SG13G2. It amplifies GPS L2 (1.2276 GHz) or GPS L1
-(1.57542 GHz), chosen by the static pin BAND, from one 1.2 V supply through one fixed off-chip input match, and
-drives the transconductor of the next mixer. The IP is drawn as one cell with its own RFIN and SRC bond pads and
-their ESD junctions, whose capacitance is part of the input match.
+klaro-lna is a multi-band GNSS low-noise amplifier for IHP SG13G2. It amplifies GPS L5 (1176.45 MHz, shared with
+Galileo E5a and BeiDou B2a), GPS L2 (1.2276 GHz) or GPS L1 (1.57542 GHz), chosen by the static pins BAND and L5, from
+one 1.2 V supply through one fixed off-chip input match, and drives the transconductor of the next mixer. The IP is
+drawn as one cell with its own RFIN and SRC bond pads and their ESD junctions, whose capacitance is part of the input
+match.
 
-The core is an inductively degenerated cascode. With the device width, Ls, Lg and Cm shared by both bands, the
-real-part match gm·Ls/Ctot = 50 Ω and the input resonance cannot both hold at one bias, because resonance makes Ctot
-at L1 about 0.61 of Ctot at L2. Each band therefore has its own extra gate-source capacitance (Cext) and its own
-bias current: a fixed Cext and 2.5 mA in M1 serve L1, and a switched Cext and 4.6 mA serve L2. The load tank's MIM
-bank switches with the same pin.
+The core is an inductively degenerated cascode. With the device width, Ls, Lg and Cm shared by every band, the
+real-part match gm·Ls/Ctot and the input resonance cannot both hold at one bias, because resonance makes Ctot at L1
+about 0.61 of Ctot at L2. Each band therefore has its own Cext and its own bias current. L2 and L5 switch in the
+input's Cext plate, L1 leaves it off and runs 2.5 mA in M1 against 4.6 mA in L2 and 4.85 mA in L5. L5 lies 4.2% below
+L2, and its slightly higher current keeps its match on L2's Cext (see Band states). The load tank's MIM bank has a
+plate for L2 and L5 and a second one for L5 alone.
 
 Block diagram
 -------------
@@ -21,23 +23,68 @@ Block diagram
                               +------------------------------------------------+
     EMF -50R-Cm-Lg--bond--RFIN|--> rfin_pad: pad over a VSS shield, ESD        |
                               |    junctions to VSS and VDD                    |
-                              |      --> lna_input: M1/M2 cascode, Cext bank,  |--- OUT ---+--- mixer Gm
+                              |      --> lna_input: M1/M2 cascode, Cext plate, |--- OUT ---+--- mixer Gm
                               |          switch, Rg from VG                    |           |
-     GND --Ls--bond--------SRC|<-- src_pad: pad over a VSS shield, ESD         |   lna_tank: MIM bank
-                              |    junction to VDD                             |   and switch
-                              |    bias_mirror: two-branch cascode source,     |           |
-                              |    low-voltage cascode mirror, replica         |       Lt to VDD
+     GND --Ls--bond--------SRC|<-- src_pad: pad over a VSS shield, ESD         |   lna_tank: MIM bank,
+                              |    junction to VDD                             |   L2 and L5 plates
+                              |    bias_mirror: cascode source with branches   |           |
+                              |    A, B and C, low-voltage cascode mirror      |       Lt to VDD
                               |      ^ IREF                                    |
                               |    bias_ref: beta multiplier with start-up     |
+                              |    BAND, L5 --> a decoder in each block        |
                               +------------------------------------------------+
 
 Every block is drawn. lna_input, lna_tank and bias_mirror are placed together as lna_core, and lna_core, bias_ref and
 the two pads as klaro_lna, which every bench of the sign-off simulates from its extraction.
 
+Band states
+-----------
+
+Each switching block decodes BAND and L5 itself with a CMOS NAND and inverters beside its switches, so no logic
+cell enters the IP and every pin combination is a defined state. The first element (the L2 plates and mirror branch
+B) is on when BAND is low or L5 is high, and the second (the L5 tank plate and branch C) when L5 is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - BAND
+     - L5
+     - Band
+     - Centre
+     - M1 current at tt
+     - First element
+     - Second element
+   * - 0
+     - 0
+     - L2
+     - 1227.6 MHz
+     - 4.63 mA (branches A and B, 42 units)
+     - on
+     - off
+   * - 1
+     - 0
+     - L1
+     - 1575.42 MHz
+     - 2.47 mA (branch A, 22 units)
+     - off
+     - off
+   * - 0 or 1
+     - 1
+     - L5
+     - 1176.45 MHz
+     - 4.84 mA (branches A, B and C, 44 units)
+     - on
+     - on
+
+lna_input has no plate of L5's own. A switched plate from RFIN through its switch to SRC hangs from RFIN as a shunt
+to VSS in L1 and L2, through the switch's junction and gate overlap, and any such plate lowered L1's real part below
+what the -15 dB S11 aim allows (doc/failures.rst). L5 lies 4.2% under L2, and with branch C's two units its input is
+matched on L2's Cext.
+
 Pins
 ----
 
-RFIN and SRC are bond pads of the IP. The other pins are labelled on metal at the IP's edge for the chip's routing.
+RFIN and SRC are bond pads of the IP. The other pins are labelled on metal for the chip's routing.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +109,10 @@ RFIN and SRC are bond pads of the IP. The other pins are labelled on metal at th
      - Metal2
      - in
      - 0 selects L2, 1 selects L1, static CMOS levels
+   * - L5
+     - Metal4
+     - in
+     - 1 selects L5 whatever BAND is, 0 leaves BAND's choice, static CMOS levels
    * - VDD
      - Metal4
      - supply
@@ -89,12 +140,17 @@ Operating conditions
    * - source
      - 50 Ω
    * - board parts
-     - Cm 47 pF, Lg 12.75 nH (with the 0.9 nH RFIN bond wire) and Ls 0.95 nH at Q 30, tank inductor Lt 4.0 nH at
-       Q 8 from VDD to OUT
+     - Cm 47 pF, Lg 13.23 nH (with the 0.9 nH RFIN bond wire) and Ls 1.12 nH at Q 30, tank inductor Lt 4.6 nH at
+       Q 8 from VDD to OUT, one set for all three bands
    * - bonding
      - the RFIN and SRC bond wires leave at right angles, uncoupled (see Bonding rule)
    * - load
      - the mixer's transconductor: 26 µm square MIM coupling, rppd gate bias, 20 µm NMOS
+
+The board set was chosen once for all three bands. Ls at 1.12 nH raises the input's real part, which the pads'
+85 fF at RFIN had taken down to about 33 Ω on the old 0.95 nH, to about 37 Ω in every band, and Lt at 4.6 nH gives
+back the gain that the longer Ls costs. With Rg at 21.7 kΩ (res wcs), Cm of 47 pF and Ctot near 1.2 pF, the gate's
+time constant is 1.05 µs. doc/failures.rst records the attempts.
 
 Pads and ESD
 ------------
@@ -117,8 +173,8 @@ Bonding rule
 The RFIN bond wire leaves the IP's west edge and the Ls bond wire its south edge, and the two must run at right
 angles with no stretch side by side. Two parallel 1 mm wires 100 µm apart couple with k near 0.45, and the mutual
 inductance M takes from Ls in the input's real part gm·(Ls - M)/Ctot. In doc/coupling.rst (``make coupling``,
-whole extracted IP) S11 still meets its limits at k = 0.1 and misses them at k = 0.2 (-9.3 dB at tt, -7.8 dB at
-ff_cold).
+whole extracted IP, run of 2026-12-24 17:13 UTC) S11 still meets its limits at k = 0.2 in every band, at -11.1 dB at
+tt and -9.3 dB at ff_cold in the worst band, and misses our own -15 dB aim at tt from k = 0.1 on.
 
 Results
 -------
@@ -127,7 +183,8 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone named in t
 in which every configuration ended SIGNOFF PASS. Every bench of the whole amplifier simulates one Magic extraction
 of the whole IP (capacitance only, the kit's RF model restored on M1), pads and bias_ref included, at every corner
 and over the mismatch samples. The only estimated load left is the chip's route from OUT to the mixer and Lt (60 fF),
-which lies outside the IP and sits in the bench fixture. Each row's limit is the specification's.
+which lies outside the IP and sits in the bench fixture. Each row's limit is the specification's, and L5's
+rows are the same as L2's and L1's.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +203,7 @@ which lies outside the IP and sits in the bench fixture. Each row's limit is the
      - within 5% of its final value
    * - VG overshoot after a 2 µA step into VG
      - at most 10%
-   * - supply power, worse band at tt
+   * - supply power, worst band at tt
      - at most 7.2 mW
    * - model peak gain against the transistors
      - within 1 dB in each band, every corner
@@ -172,9 +229,10 @@ the transistors' points beside it. doc/records.rst holds their tables, the run's
 Linearity
 ---------
 
-The figures below come from the records run of 2026-12-24 08:45 UTC (``make records``, tables in doc/records.rst),
+The figures below come from the records run of 2026-12-24 17:13 UTC (``make records``, tables in doc/records.rst),
 on the whole extracted IP and the model fitted from it, with two tones 10.23 MHz either side of each band centre and
-one tone at the centre.
+one tone at the centre. IIP3 comes from the 3:1 line through the three lowest levels of the swept two-tone
+(-45 to -25 dBm per tone on the transistors).
 
 .. list-table::
    :header-rows: 1
@@ -182,43 +240,47 @@ one tone at the centre.
    * - Figure at tt
      - L2
      - L1
+     - L5
      - Source
-   * - IIP3 from the three lowest levels (-45 to -25 dBm per tone)
-     - -4.9 dBm
-     - -5.2 dBm
+   * - IIP3 from the three lowest levels
+     - -4.2 dBm
+     - -5.3 dBm
+     - -5.3 dBm
      - transistors, swept two-tone
    * - IM3 slope over those levels
-     - 3.03
-     - 2.90
+     - 3.00
+     - 3.27
+     - 2.99
      - transistors, swept two-tone
-   * - IIP3 at -35 dBm per tone alone
-     - -3.2 dBm
-     - -6.1 dBm
-     - transistors, iip3 bench of the sign-off run
    * - input 1 dB compression
-     - -18.1 dBm
-     - -17.5 dBm
+     - -17.8 dBm
+     - -17.8 dBm
+     - -18.3 dBm
      - transistors, one tone
-   * - input 1 dB compression
-     - -18.2 dBm
-     - -17.9 dBm
-     - model
    * - IIP3 from the three lowest levels
-     - -9.4 dBm
-     - -9.5 dBm
+     - -4.7 dBm
+     - -6.2 dBm
+     - -5.5 dBm
+     - model
+   * - input 1 dB compression
+     - -17.4 dBm
+     - -17.6 dBm
+     - -17.8 dBm
      - model
 
-The IIP3 read at one level alone is not settled on the transistors: from -45 to -15 dBm per tone it moves between
--3.2 and -8.5 dBm (L2) and between -4.3 and -8.3 dBm (L1), so the datasheet gives the figure from the 3:1 line.
-The model matches the transistors' 1 dB point within 0.4 dB, but its IIP3 is 4.5 dB (L2) and 4.3 dB (L1) lower. A
-single tanh puts IIP3 about 9.6 dB above its 1 dB point, while the transistors' lie 13.2 dB (L2) and 12.3 dB (L1)
-apart. The records list this as a miss. At ss_hot the model gives a 1 dB point of -18.3 dBm (L2) and -18.7 dBm (L1).
+The model lands within 1 dB of the transistors on both figures in every band: its 1 dB point within 0.5 dB and its
+IIP3 within 0.9 dB. The transistors' IIP3 lies 12.5 to 13.6 dB above their 1 dB point, far more than the 9.6 dB of a
+single tanh, because compression comes first from OUT swinging into the cascode's knee while the third-order
+products come from the stage at small drive. The model holds the two apart (see Behavioural model). The IIP3 that
+the sign-off's iip3 bench reads at -35 dBm per tone alone is in the results table. At ss_hot the model gives a 1 dB
+point of -16.6 dBm (L2), -17.4 dBm (L1) and -17.0 dBm (L5).
 
 Behavioural model
 -----------------
 
-model/klaro_lna.va (compiled by OpenVAF) describes each band at the IP's own pins. Its parameters come from four
-block runs of the whole extracted IP at the same corner, never from the whole-amplifier gain:
+model/klaro_lna.va (compiled by OpenVAF) describes each band at the IP's own pins, with one parameter set for L2, L1
+and L5. Its parameters come from five block runs of the whole extracted IP at the same corner, never from the
+whole-amplifier gain:
 
 .. list-table::
    :header-rows: 1
@@ -231,31 +293,40 @@ block runs of the whole extracted IP at the same corner, never from the whole-am
      - rin and cin from the impedance at RFIN with SRC on Ls, less the bond wire; vn from the noise referred to the
        EMF with the board's losses silenced
    * - transconductor
-     - I(out) = isat·tanh(gm·V(gate, src)/isat)
-     - gm from the short-circuit current into an AC-grounded OUT. isat/gm is set so that the tanh's large-signal
-       transconductance falls 1 dB at the same drive as that of a sweep of RFIN with OUT on the tank's
-       resistance at resonance
+     - I(out) = (idc + isat·tanh(gm·V(gate, src)/isat))·knee(V(out))
+     - gm from the short-circuit current into an AC-grounded OUT. isat/gm gives the tanh the third-order term of a
+       sweep of RFIN within 50 mV of its bias, with OUT on the tank's resistance at resonance, so that the model's
+       IM3 is the stage's
+   * - output knee
+     - knee(V) = (1 + tanh((V - vknee)/vwidth))/(1 + tanh((VDD - vknee)/vwidth))
+     - idc, vknee and vwidth from a sweep of OUT from VSS to the supply with the stage biased: the stage current at the
+       supply, and the OUT voltages where it falls to 0.5 and 0.9 of that
    * - output
-     - I(out, vdd) = V/rout + d(cout·V)/dt
+     - I(out, vdd) = V·(1/rout - knee slope at VDD) + d(cout·V)/dt
      - rout and cout from the admittance at OUT
    * - supply
-     - I(vdd, vss) = idd
-     - idd from the same sweep at the bias point
+     - I(vdd, vss) = idd - idc
+     - idd from the RFIN sweep at the bias point
 
 With the board's Lg and Ls the input is series-resonant, and with the board's Lt, rout and cout make the parallel RLC
-tank. A single tanh ties its IIP3 to its 1 dB point (about 9.6 dB above it), so the model is fitted for
-compression, and its IIP3 is pessimistic against the transistors (see Linearity).
+tank. The stage's idle current enters through OUT from the tank inductor, as on the chip. The knee is 1 at the idle
+OUT voltage and its slope there is taken out of the output conductance, so the small-signal gain is that of the
+fit. It is the second nonlinearity: the transistors compress first as OUT swings down into the cascode's knee,
+while their third-order products come from the stage on its load line at small drive, which the tanh holds.
 
 Layout
 ------
 
-klaro_lna measures 261 × 479 µm (125,050 µm², the pads included). rfin_pad sits on the west edge level with the
+klaro_lna measures 273.0 × 479.1 µm (130,794 µm², the pads included). rfin_pad sits on the west edge level with the
 core's RFIN pin, and src_pad on the south edge under lna_input's SRC bus, so that the two bond wires leave at right
 angles. A TopMetal1 and TopMetal2 strap 21 µm wide carries SRC from its pad to the bus and joins the bus along its
 length, 0.07 Ω in all by the estimate in layout/klaro_lna.py. bias_ref lies north of the core with its IREF pin over
 the mirror's. OUT leaves east on TopMetal1, away from both pads, and the supplies of the pads and bias_ref come down
-two trunks between rfin_pad and the SRC strap. lna_core itself measures 135.6 × 286.3 µm, bias_ref 146.8 × 93.7 µm
-and each pad cell 89.4 × 75 µm.
+two trunks between rfin_pad and the SRC strap. BAND runs on a Metal2 trunk and L5 on a Metal4 trunk beside it in the
+channel between lna_input and lna_tank. lna_core itself measures 145.9 × 286.3 µm, bias_ref 146.8 × 93.7 µm and each
+pad cell 89.4 × 75 µm. lna_tank places the L5 plate west of the fixed plate, each switched plate over its own
+switch, and bias_mirror's source array holds the reference and branches A, B and C in one common-centroid pattern
+of 4 rows of 15 inside a ring of dummies.
 
 .. image:: layout_klaro_lna.png
 
@@ -265,14 +336,15 @@ Supply power
 ------------
 
 The supply power of each band at each corner is in the results table (from the end of the start-up transient, the
-mixer on its own supply). The worse band is L2, with M1 at 4.6 mA.
+mixer on its own supply). The worst band is L5, with M1 at 4.84 mA. At IREF's +3σ the spread record
+(doc/spread.rst, run of 2026-12-24 17:34 UTC) reads 6.92 mW at tt in L5, under the 7.2 mW limit.
 
 What is not simulated
 ---------------------
 
 - Wire resistance. Magic extracts capacitance only. The layout scripts estimate the series resistance from squares:
-  0.066 Ω from the SRC pad to M1's sources, 0.114 Ω and 0.133 Ω on the Cext and tank switch returns, under 0.1 Ω on
-  OUT.
+  0.066 Ω from the SRC pad to M1's sources, 0.114 Ω on the Cext switch return, 0.133 Ω and 0.180 Ω on the L2 and L5
+  tank switch returns (their cuts add about 0.14 Ω and 0.42 Ω), under 0.1 Ω on OUT.
 - Inductance of the on-chip wiring. The bond wires, Lg and Lt are lumped board models at the band centre's Q.
 - Discharge currents. The ESD junctions are simulated as the reverse-biased drains that the transistor models carry,
   with no snapback or forward conduction, so no HBM or CDM level is claimed (see Pads and ESD).
@@ -280,12 +352,12 @@ What is not simulated
   and 16 µm long NMOS devices, which the process corners move together (IREF 21.19 to 21.98 µA over the four
   corners). The kit's global statistical models do spread it: over 50 seeded draws at 27 C its mean is 21.92 µA with
   σ of 4.85%, so ±3σ spans 18.7 to 25.1 µA. With the whole amplifier held at those extremes no row fails, and supply
-  power gives first (6.63 mW at tt +3σ against 7.2 mW). doc/spread.rst (``make spread``) names the run and holds
-  the tables, with the textbook reference at equal L beside it.
+  power gives first (6.92 mW in L5 at tt +3σ against 7.2 mW). doc/spread.rst (``make spread``) names the run and
+  holds the tables, with the textbook reference at equal L beside it.
 - Gate resistance of M1 on the extraction. signoff gives each of M1's 120 extracted fingers the RF model's gate
-  term, so the extracted gate-resistance share of the output noise at tt is 2.3% (L2) and 2.0% (L1) in the sign-off
-  run, against 9.1% and 10.2% on the schematic (``signoff sim signoff/klaro_lna.toml noise --corner tt
-  --schematic``, 2026-12-24 09:00 UTC). The extracted NF is therefore optimistic by about 0.31 dB (L2) and 0.38 dB
-  (L1). We hold this as an NF margin: the worst extracted NF, 1.33 dB at ss_hot in L1, would read about 1.7 dB,
-  within the 3.5 dB limit.
+  term, so the extracted gate-resistance share of the output noise at tt is 1.7% (L2), 2.1% (L1) and 2.0% (L5) in
+  the sign-off run, against 6.9%, 10.6% and 7.9% on the schematic (``signoff sim signoff/klaro_lna.toml noise
+  --corner tt --schematic``, 2026-12-24 17:17 UTC). The extracted NF is therefore optimistic by about 0.24 dB (L2),
+  0.40 dB (L1) and 0.27 dB (L5). We hold this as an NF margin: the worst extracted NF, in L1 at ss_hot, would read
+  about 0.4 dB higher, still far inside the 3.5 dB limit.
 - Noise in transients. ngspice's devices are silent in a transient, so every NF comes from .noise.

@@ -207,9 +207,51 @@ plan with small ngspice decks on stand-ins for the parts not drawn yet. Rows 16 
      - The model decks include $SIGNOFF_NETLIST alone. The redefinition check stays.
      - The test that no model deck includes design/klaro_lna.spice, and model_l2 and model_l1 on the whole
        extracted IP in the sign-off run.
+   * - 20
+     - The decoder fault as first written, a NAND with its inputs swapped, changes no pin state, because a NAND is
+       symmetric, so its [[fault]] entry would fail.
+     - minor
+     - The slip drives lna_tank's L5 switch and its pull-up from the first element's decode in place of SEL5, which
+       leaves the L5 plate on in L2.
+     - The decoder_l5 fault (tests/faults/decoder_l5.patch, schematic and layout alike). On a patched copy the
+       L2 gain read 17.57 dB at ss_hot against 18 dB (``signoff sim signoff/klaro_lna.toml ac``, 2026-12-24
+       17:05 UTC), and lna_tank's bank_c_l2 left its window at the ss corners.
    * - 21
      - A wider MN2 starts the reference without its start-up at 85 C, which would hide the start-up fault.
      - minor
      - A changed reference sizes RB against MN2's leakage. The reference did not change.
      - startup_cut at every corner of the sign-off run. Outside CI the drawn reference with its start-up cut still
        starts at ff, 85 C (23.0 µA at 1.32 V), which doc/failures.rst records and the pending list holds.
+   * - 22
+     - With Cm at 100 pF, inside the old range, the wake-up after EN rises misses 2% at 10 µs (11.9 µs at tt,
+       13.4 µs at ss_hot).
+     - serious
+     - Cm 33 to 47 pF, and Rg·(Cm + Ctot) of 1.2 µs or less at res wcs. The board keeps Cm at 47 pF, which with
+       Rg at 21.7 kΩ (res wcs) and Ctot near 1.2 pF gives 1.05 µs.
+     - The enable bench's wake-up row, which comes with the enable pin and is not built yet.
+   * - 23
+     - With EN low, bias_mirror's IREF net floats near 0.9 V and copies leakage into the VG and VCAS pull-downs,
+       and an off switch across its on pull-up leaks 1.5 µA at ff, 85 C.
+     - serious
+     - EN low pulls IREF to VDD and drives every band and trim switch gate high.
+     - The enable bench's shutdown row and the enable fault, which come with the enable pin and are not built yet.
+   * - 24
+     - A 0.12 pF weight-1 trim plate leaves L5's centre about 0.25 dB under the tank's peak at ff_cold.
+     - minor
+     - Weight-1 plate of about 0.18 pF at Lt = 4.0 nH (0.16 pF at 4.6 nH), the net step stated as the plate less
+       its off branch.
+     - The trim search's distance row at ff_cold in L5, which comes with the trim and is not built yet.
+   * - 25
+     - L5 at 1.095 of L2's transconductance draws about 6.5 mW at tt, 7.4 mW at IREF's +3σ.
+     - minor
+     - L5's budget is 6.3 mW at tt. The longer Ls (1.12 nH) raised the real part, so branch C adds only 2 units
+       to L2's 42, and the L5 Cext plate was left out (doc/failures.rst).
+     - power_l5 in the sign-off run: 6.06 mW at tt. doc/spread.rst (``make spread``, run of 2026-12-24 17:34 UTC)
+       reads 6.92 mW in L5 at tt at IREF's +3σ, and no row fails at ±3σ.
+   * - 26
+     - The CI time estimate started from one fast run, and L5, the enable and the trim add about 86 CPU minutes.
+     - minor
+     - The whole-amplifier benches were cut before the new ones are added: function and iip3 integrate
+       trapezoidally and iip3 steps 20 ps, the start-up record ends at 60 µs and the loop record at 200 ns, each
+       checked to move its figures by less than 0.1 dB (doc/failures.rst).
+     - The clean-clone CI time in the README.

@@ -237,3 +237,85 @@ leaves, or a higher Ls, which the 0.95 nH end of its range already takes and whi
 take back the real part. The sign-off rows hold with margin: S11 -12.4 dB at tt and -10.5 dB at ff_cold against
 -10 and -8 dB, and gain 19.98 dB at ss_hot against 18 dB. The misses stand in the pending list as s11_target and
 gain_target.
+
+An L5 Cext plate that cost L1 its match
+---------------------------------------
+
+The third band was first planned with a second switched Cext plate in lna_input, on in L5 alone. We tried it on the
+extraction of the whole IP (commit ce23d9a) with the L5 plate, its NMOS switch and its pull-up added to the netlist
+as kit devices, on the new board (Ls 1.15 nH, Lg 13.5 nH, Lt 4.6 nH), at tt on 2026-12-24 between 15:50 and
+16:10 UTC. Without the plate L1 read S11 of -14.6 dB (36 + j7 Ω at the board input) and L5 -16.4 dB. With a 5 µm
+plate and a 1 µm switch L1 fell to -13.3 dB (34 + j9 Ω), with a 7 µm plate and the 30 µm switch that its on
+resistance needs to -12.3 dB, and even a 2 µm plate cost 0.9 dB. The off switch's drain junction and gate overlap
+tie the plate's bottom node to VSS, so in L1 and L2 the plate hangs as a shunt at RFIN, which lowers the real part
+that the pads already take down. Returning the L5 switch through the L2 switch made it worse (-9.7 dB in L1), because
+the node still sees VSS through the same junction. L5 lies only 4.2% below L2, and with L5's own current its input
+is matched by L2's Cext: -15.0 dB at tt on the drawn IP. lna_input therefore has no L5 plate, and decodes L5 only for
+its L2 plate.
+
+Tank Q in L1 with two pull-ups on
+---------------------------------
+
+In L1 both tank switches are off and both PMOS pull-ups are on, and each pull-up's channel loads its plate's bottom
+node. With both pull-ups at 2 × 0.5 µm, lna_tank's bank Q in L1 read 27.3 at tt and 20.9 at ff_cold on the
+extraction, against our row's 30 (``signoff run signoff/lna_tank.toml``, 2026-12-24). Lengthening only the L5
+pull-up gave 25.3 at ff_cold and 1 µm for both gave 29.0. Both pull-ups are now 2 × 2 µm: the lowest Q in L1 is 35.8
+at ff_cold, and at ff, 85 C and 1.08 V in L1 the switch nodes still sit 24 mV (L2 plate) and 8 mV (L5 plate) below
+VDD.
+
+Tone gain lost to gear integration
+----------------------------------
+
+On the first extraction with L5, the function bench read 21.69, 21.59 and 22.25 dB (L2, L1, L5) at tt against the
+ac bench's 21.92, 21.99 and 22.39 dB (``signoff sim signoff/klaro_lna.toml ac function --corner tt``, 2026-12-24
+16:40 UTC). Gear integration, which the configuration sets for the kit's MOS models, damps the tank's ringing at a
+20 ps step. The function deck now sets trapezoidal integration, and reads 21.90, 21.94 and 22.39 dB (16:55 UTC), 0.1
+dB or less under the ac bench at every corner. The iip3 deck was changed the same way and now steps 20 ps: its
+figures moved by 0.03 dB or less against gear at 10 ps (-1.88, -6.18 and -3.34 dBm against -1.85, -6.15 and
+-3.34 dBm), and the run took 335 s in place of 633 s. The earlier note on the iip3 time step was made with gear.
+
+Board re-centred for three bands
+--------------------------------
+
+The board was chosen anew for three bands inside the plan's ranges, aiming at our own targets: S11 of -15 dB at tt
+and -12 dB at every corner, ac gain of 21.5 dB and function gain of 22.0 dB at tt. Cm stays 47 pF, which keeps
+Rg·(Cm + Ctot) at 1.05 µs at res wcs. Each attempt below ran on the drawn and extracted IP (``signoff sim
+signoff/klaro_lna.toml ac function``, 2026-12-24, trapezoidal function bench).
+
+#. Ls 1.15 nH, Lg 13.2 nH, Lt 4.6 nH, tank plates 30.05, 33.9 and 16.0 µm square (fixed, L2, L5), the input's L2
+   plate 19.6 µm, no fixed Cext (16:40 and 16:55 UTC). S11 read -16.7, -15.9 and -15.4 dB (L2, L1, L5) at tt and
+   -15.2, -12.9 and -12.7 dB at ff_cold. The ac gain met 21.5 dB (21.92, 21.99, 22.39 dB), but the function gain
+   missed 22.0 dB in L2 and L1 (21.90 and 21.94 dB).
+#. Ls 1.12 nH and Lg 13.23 nH (17:01 UTC). The ac gain rose to 22.00, 22.05 and 22.48 dB and S11 to -16.1, -15.4 and
+   -15.0 dB at tt. The function gain read 21.98, 22.01 and 22.48 dB, L2 still 0.025 dB short. Ls 1.10 nH, tried on
+   the emulation, took L5's S11 to -14.9 dB at tt.
+#. The same board with the L2 tank plate at 33.6 µm and the L5 plate at 16.6 µm, which moves L2's tank peak from
+   0.6% under its centre to 0.2% (17:05 UTC). At tt S11 reads -15.75, -15.44 and -15.01 dB, ac gain 22.04, 22.04
+   and 22.49 dB, and function gain 22.03, 21.996 and 22.48 dB. At ff_cold S11 reads -14.68, -12.52 and -12.52 dB.
+   A smaller fixed plate (29.95 and 29.85 µm, emulated on this extraction) raises L1's gain by 0.02 to 0.04 dB but
+   takes L1's or L5's S11 above -15 dB, because the tank's phase at the input moves the Miller part of the input
+   impedance.
+
+The third set is kept. Every S11 target and the ac gain target are met, and the function gain misses 22.0 dB in L1
+alone, by 0.004 dB. The tank's own peak sits 0.8% under L1's centre, which the tank trim of the next step can take
+up. The pending row gain_target holds this best.
+
+A tanh fitted with OUT held still
+---------------------------------
+
+The model's second nonlinearity, the knee of OUT's swing, was first paired with a transconductor tanh fitted to the
+third-order term of a sweep of RFIN with OUT held at the supply. That sweep bends little: the saturation voltage came
+out at 1.2 V in L2 at tt, and at ss_cold the fit found no third-order term at all and the model bench stopped
+(``signoff sim signoff/klaro_lna.toml model``, 2026-12-24 17:08 UTC). A -35 dBm two-tone on that model read IIP3 of
++3.05, -6.88 and +0.21 dBm against the transistors' -1.85, -6.15 and -3.34 dBm. The stage's third-order products come
+mostly from OUT moving on the tank, so the tanh now takes the third-order term of the sweep on the tank's load line,
+within 50 mV of the bias, where the knee does not yet act: the same two-tone reads -3.38, -4.80 and -4.52 dBm
+(17:11 UTC). A stage that bends less than a tanh of 2 V takes 2 V. That first run also counted the stage current
+twice in the model's supply current, which the fixture's supply expression now leaves out.
+
+Small via islands on the L5 route
+---------------------------------
+
+The first L5 route in lna_core used single via stacks from Metal2 to Metal4 and Metal5, whose Metal3 and Metal4
+islands broke the kit's minimum area (M3.d, M4.d) at three places (``signoff run signoff/lna_core.toml``,
+2026-12-24). The stacks are now 2 × 2.

@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 SUMMARY = ROOT / "build" / "records" / "summary.json"
 HERE = Path(__file__).resolve().parent
-COLOURS = {"l2": "tab:blue", "l1": "tab:red"}
+COLOURS = {"l2": "tab:blue", "l1": "tab:red", "l5": "tab:green"}
 STYLES = {"tt": "-", "ss_hot": "--"}
 SIZE = (6.4, 3.6)
 

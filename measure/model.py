@@ -20,9 +20,9 @@ LOG_ERRORS = re.compile(
     r"no such (vector|command)")
 
 # LARGE-SIGNAL FITS
-CUBIC_SPAN = 0.1  # V either side of the bias over which the transconductor's odd part is fitted
+CUBIC_SPAN = 0.05  # V either side of the bias over which the transconductor's odd part is fitted
 KNEE = (0.5, 0.9)  # shares of the idle stage current that place the output's knee
-LINEAR = 2.0  # V, a saturation voltage above this says the sweep has no third-order term
+LINEAR = 2.0  # V, the largest saturation voltage, taken where the sweep bends less than that
 
 
 def simulate(deck, folder):
@@ -93,8 +93,9 @@ def fit_small_signal(folder, band, centre, bond_wire):
 
 
 def saturation_voltage(delta, current):
-    """The tanh's saturation voltage with the same third-order term as the odd part of the sweep, and so the same
-    IM3. A stage that expands (a positive cubic term) takes the tanh of the same size of term."""
+    """The tanh's saturation voltage with the same third-order term as the odd part of the sweep at small drive, and
+    so the same IM3. A stage that expands (a positive cubic term) takes the tanh of the same size of term, and one that bends
+    less than a tanh of LINEAR takes LINEAR."""
     inside = np.abs(delta) <= CUBIC_SPAN + 1e-9
     odd = (current[inside] - current[inside][::-1]) / 2
     basis = np.stack([delta[inside] ** power for power in (1, 3, 5, 7)], axis=1)
@@ -102,8 +103,14 @@ def saturation_voltage(delta, current):
     if not linear > 0:
         raise MeasureError(f"the sweep's slope {linear:.3g} S is not a transconductance")
     if 3 * abs(cubic) * LINEAR ** 2 < linear:
-        raise MeasureError(f"the sweep's odd part has no third-order term up to a saturation voltage of {LINEAR:g} V")
+        return LINEAR
     return math.sqrt(linear / (3 * abs(cubic)))
+
+
+def tank_load(params, centre, tank_inductor):
+    """The tank's resistance at resonance: rout beside the parallel loss of the bench's tank inductor."""
+    inductance, quality = tank_inductor
+    return 1 / (1 / params["rout"] + 1 / (2 * math.pi * centre * inductance * quality))
 
 
 def fit_large_signal(folder, band, params):
@@ -169,12 +176,14 @@ def main():
         given = Path(os.environ[variable])
         if given.resolve() != (folder / name).resolve() or not given.is_file():
             raise MeasureError(f"{variable} is {given}, the decks read {folder / name}")
-    bond_wire = board_values("bond_wire", "ls")
+    bond_wire, tank_inductor = board_values("bond_wire", "ls"), board_values("tank_inductor", "lt")
 
     # BLOCK RUNS
     for fixture in ("input", "output", "noise"):
         simulate(DECKS / f"{fixture}.sp", folder)
     fitted = {band: fit_small_signal(folder, band, centre, bond_wire) for band, centre in BANDS}
+    loads = " ".join(f"rload_{band}={tank_load(fitted[band], centre, tank_inductor):.6g}" for band, centre in BANDS)
+    (folder / "load.spice").write_text(f"* Written by measure/model.py: the tank's resistance at resonance\n.param {loads}\n")
     for fixture in ("tanh", "swing"):
         simulate(DECKS / f"{fixture}.sp", folder)
     for band, _ in BANDS:

@@ -6,6 +6,7 @@
 .include benches/board.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9 tone=1m
+.options method=trap
 VDD vdd 0 {vdd}
 V1 emf 0 dc 0 sin(0 {tone} {f0})
 RS emf in 50
@@ -19,7 +20,7 @@ foreach level -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8
   let amplitude = sqrt(0.4 * exp($level * 0.230258509))
   alterparam tone = $&amplitude
   reset
-  tran 10p 50n 0 10p
+  tran 20p 50n 0 20p
   let v_out = v(out)
   let v_emf = v(emf)
   wrdata compression_l2_{$level}.dat v_out v_emf
@@ -33,7 +34,7 @@ foreach level -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8
   let amplitude = sqrt(0.4 * exp($level * 0.230258509))
   alterparam tone = $&amplitude
   reset
-  tran 10p 50n 0 10p
+  tran 20p 50n 0 20p
   let v_out = v(out)
   let v_emf = v(emf)
   wrdata compression_l1_{$level}.dat v_out v_emf
@@ -48,7 +49,7 @@ foreach level -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8
   let amplitude = sqrt(0.4 * exp($level * 0.230258509))
   alterparam tone = $&amplitude
   reset
-  tran 10p 50n 0 10p
+  tran 20p 50n 0 20p
   let v_out = v(out)
   let v_emf = v(emf)
   wrdata compression_l5_{$level}.dat v_out v_emf

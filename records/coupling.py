@@ -42,12 +42,13 @@ def run(corner):
 # REPORT
 
 def write_report(started, results):
-    header = ["corner", "k", "gain L2 dB", "S11 L2 dB", "gain L1 dB", "S11 L1 dB", "S11 limit", "S11 target"]
+    names = [f"{figure}_{band}_db" for band, _ in BANDS for figure in ("gain", "s11")]
+    header = (["corner", "k"] + [f"{figure} {band.upper()} dB" for band, _ in BANDS for figure in ("gain", "S11")]
+              + ["S11 limit", "S11 target"])
     rows = []
     for corner, figures in results.items():
         for coupling, values in figures.items():
-            rows.append([corner, coupling] + [f"{values[name]:.2f}" for name in
-                                              ("gain_l2_db", "s11_l2_db", "gain_l1_db", "s11_l1_db")]
+            rows.append([corner, coupling] + [f"{values[name]:.2f}" for name in names]
                         + [f"{S11_LIMITS[corner]:g}", f"{S11_TARGETS[corner]:g}"])
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -55,7 +56,7 @@ def write_report(started, results):
     table += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows] + [rule]
 
     def worst(values):
-        return max(values["s11_l2_db"], values["s11_l1_db"])
+        return max(values[f"s11_{band}_db"] for band, _ in BANDS)
 
     holding = [coupling for coupling in COUPLINGS
                if all(worst(figures[coupling]) <= S11_LIMITS[corner] for corner, figures in results.items())]

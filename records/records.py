@@ -234,7 +234,7 @@ def write_report(summary):
                          f"{entry['iip3_dbm']:.1f}", f"{entry['im3_slope']:.2f}"])
     text += ["Model", "-----", "",
              "Peak gain from the source EMF, its frequency and 3 dB band (0.1 to 10 GHz sweep), gain at the other band's "
-             "centre, S11 and NF at the band centre, input 1 dB compression (one tone, -40 to 0 dBm), and IIP3 with the "
+             "centre (L1's for L2 and L5, L2's for L1), S11 and NF at the band centre, input 1 dB compression (one tone, -40 to 0 dBm), and IIP3 with the "
              "IM3 slope from the three lowest levels of a two-tone sweep (-45 to -10 dBm each).", "",
              table_rst(["corner", "band", "peak dB", "at MHz", "3 dB band MHz", "other band dB", "S11 dB", "NF dB",
                         "P1dB dBm", "IIP3 dBm", "IM3 slope"], rows)]

@@ -419,21 +419,22 @@ def write_report(record):
     rows = []
     for run in runs:
         ac, function = run["figures"]["ac"], run["figures"]["function"]
-        rows.append([run["corner"], run["reference"], run["side"], micro(run["iref"]),
-                     f"{ac['gain_l2_db']:.2f}", f"{ac['gain_l1_db']:.2f}", f"{function['gain_l2_db']:.2f}",
-                     f"{function['gain_l1_db']:.2f}", f"{ac['s11_l2_db']:.2f}", f"{ac['s11_l1_db']:.2f}",
-                     f"{ac['power_l2_mw']:.3f}", f"{ac['power_l1_mw']:.3f}"])
+        rows.append([run["corner"], run["reference"], run["side"], micro(run["iref"])]
+                    + [f"{ac[f'gain_{band}_db']:.2f}" for band, _ in BANDS]
+                    + [f"{function[f'gain_{band}_db']:.2f}" for band, _ in BANDS]
+                    + [f"{ac[f's11_{band}_db']:.2f}" for band, _ in BANDS]
+                    + [f"{ac[f'power_{band}_mw']:.3f}" for band, _ in BANDS])
     text += ["The whole amplifier at the spread extremes", "------------------------------------------", "",
              "These runs use a stand-in top (records/spread_top.spice), a bench-side record tool and not the IP. "
              "It is today's klaro_lna with bias_ref replaced by an ideal sink from IREF, and RFIN and SRC loaded with "
-             "100 fF each (their budget) in place of today's 40 fF estimates. The core is the extracted lna_core. The "
+             "100 fF each (their budget) in place of the drawn pads. The core is the extracted lna_core. The "
              "sink carries today's corner IREF from the table above times 1 -3 or +3 sigma/mean of each candidate, at "
              f"27 C for tt and 85 C for ss_hot. The rows \"textbook own\" scale the textbook reference's own corner IREF "
              "alike. Supply power is that of the DC operating point at the corner's vdd, with "
              "bias_ref's own two branches (its corner draw, scaled alike) added back. Gains are in dB from the source "
              "EMF, S11 in dB and power in mW.", "",
-             table_rst(["corner", "reference", "case", "IREF uA", "ac L2", "ac L1", "function L2", "function L1", "S11 L2",
-                        "S11 L1", "power L2", "power L1"], rows),
+             table_rst(["corner", "reference", "case", "IREF uA"]
+                       + [f"{name} {band.upper()}" for name in ("ac", "function", "S11", "power") for band, _ in BANDS], rows),
              "Each row is one run of ``signoff sim records/spread.toml ac function --corner CORNER --samples 0 "
              "--at iref=AMPS -j 1 --out build/spread/amplifier/NAME``.", ""]
 

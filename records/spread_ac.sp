@@ -2,7 +2,7 @@
 .include records/spread_top.spice
 .include benches/board.spice
 .include benches/fixture.spice
-.param band=0 f0=1.2276e9
+.param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}
 V1 emf 0 dc 0 ac 1
 RS emf in 50
@@ -36,5 +36,20 @@ let gain_im = imag(v(out))
 let s11_re = real(2*v(in) - 1)
 let s11_im = imag(2*v(in) - 1)
 wrdata ac_l1.dat gain_re gain_im s11_re s11_im
+
+* L5
+alterparam band=0
+alterparam l5=1
+alterparam f0=1.17645e9
+reset
+op
+let power_l5_mw = -1e3 * v(vdd) * i(vdd)
+print power_l5_mw
+ac lin 101 1.12645e9 1.22645e9
+let gain_re = real(v(out))
+let gain_im = imag(v(out))
+let s11_re = real(2*v(in) - 1)
+let s11_im = imag(2*v(in) - 1)
+wrdata ac_l5.dat gain_re gain_im s11_re s11_im
 .endc
 .end

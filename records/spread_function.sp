@@ -2,7 +2,7 @@
 .include records/spread_top.spice
 .include benches/board.spice
 .include benches/fixture.spice
-.param band=0 f0=1.2276e9
+.param band=0 l5=0 f0=1.2276e9
 * KLU solves the extracted core's transient 20 to 30% faster than the sparse solver, with the same figures.
 .options klu
 VDD vdd 0 {vdd}
@@ -27,5 +27,15 @@ tran 20p 30n 0 20p
 let v_out = v(out)
 let v_emf = v(emf)
 wrdata function_l1.dat v_out v_emf
+
+* L5
+alterparam band=0
+alterparam l5=1
+alterparam f0=1.17645e9
+reset
+tran 20p 30n 0 20p
+let v_out = v(out)
+let v_emf = v(emf)
+wrdata function_l5.dat v_out v_emf
 .endc
 .end

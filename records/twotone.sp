@@ -6,6 +6,7 @@
 .include benches/board.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9 tone=1m
+.options method=trap
 VDD vdd 0 {vdd}
 V1 emf mid dc 0 sin(0 {tone} {f0 - 10.23e6})
 V2 mid 0 dc 0 sin(0 {tone} {f0 + 10.23e6})
@@ -20,7 +21,7 @@ foreach level -45 -40 -35 -30 -25 -20 -15 -10
   let amplitude = sqrt(0.4 * exp($level * 0.230258509))
   alterparam tone = $&amplitude
   reset
-  tran 10p 125n 0 10p
+  tran 20p 125n 0 20p
   let v_out = v(out)
   let v_emf = v(emf)
   wrdata twotone_l2_{$level}.dat v_out v_emf
@@ -34,7 +35,7 @@ foreach level -45 -40 -35 -30 -25 -20 -15 -10
   let amplitude = sqrt(0.4 * exp($level * 0.230258509))
   alterparam tone = $&amplitude
   reset
-  tran 10p 125n 0 10p
+  tran 20p 125n 0 20p
   let v_out = v(out)
   let v_emf = v(emf)
   wrdata twotone_l1_{$level}.dat v_out v_emf
@@ -49,7 +50,7 @@ foreach level -45 -40 -35 -30 -25 -20 -15 -10
   let amplitude = sqrt(0.4 * exp($level * 0.230258509))
   alterparam tone = $&amplitude
   reset
-  tran 10p 125n 0 10p
+  tran 20p 125n 0 20p
   let v_out = v(out)
   let v_emf = v(emf)
   wrdata twotone_l5_{$level}.dat v_out v_emf

@@ -6,7 +6,8 @@
 .include benches/board.spice
 .include benches/fixture.spice
 .param tone={sqrt(0.4 * pwr(10, level / 10))}
-.options klu
+* Trapezoidal at 20 ps, as the iip3 bench, because gear damps the tank's tone.
+.options klu method=trap
 VDD vdd 0 {vdd}
 V1 emf mid dc 0 sin(0 {tone} {f0 - 10.23e6})
 V2 mid 0 dc 0 sin(0 {tone} {f0 + 10.23e6})
@@ -15,7 +16,7 @@ RS emf in 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 125n 0 10p
+tran 20p 125n 0 20p
 let v_out = v(out)
 let v_emf = v(emf)
 wrdata twotone.dat v_out v_emf

@@ -129,9 +129,22 @@ def test_a_factor_of_two_in_the_tank_is_caught(tmp_path):
     assert not recovered(model.fit_small_signal(tmp_path, "l2", CENTRE, BOND_WIRE), TRUTH)
 
 
-def test_linear_sweep_is_refused(tmp_path):
+def test_tank_load_is_rout_beside_the_inductor_loss():
+    load = model.tank_load({"rout": 1000.0}, CENTRE, (4.6e-9, 8.0))
+    parallel = 2 * math.pi * CENTRE * 4.6e-9 * 8.0
+    assert load == pytest.approx(1000.0 * parallel / (1000.0 + parallel))
+
+
+def test_nearly_linear_sweep_takes_the_largest_saturation(tmp_path):
     write_sweep(tmp_path, saturation=1e3)
-    with pytest.raises(MeasureError, match="no third-order term"):
+    params = dict(TRUTH)
+    model.fit_large_signal(tmp_path, "l2", params)
+    assert params["isat"] == pytest.approx(TRUTH["gm"] * model.LINEAR)
+
+
+def test_falling_sweep_is_refused(tmp_path):
+    write_sweep(tmp_path, slope=-40e-3)
+    with pytest.raises(MeasureError, match="not a transconductance"):
         model.fit_large_signal(tmp_path, "l2", dict(TRUTH))
 
 

@@ -5,7 +5,8 @@ The plan was read against the requirements before any design work, by reviewers 
 concrete cases by hand and from the kit and ngspice sources, without circuit simulation. A second reading of the plan
 later added two cases on layout and extraction (rows 9 and 10). Each case below held for the plan. The last column
 names the test or run that covers it now. "The sign-off run" is the whole CI run of commit a28791b on 2026-12-24 on
-a clean clone, which simulates one extraction of the whole IP at every corner.
+a clean clone, which simulates one extraction of the whole IP at every corner. Rows 20 and 22 to 26 came with the
+third band, and the runs they cite are named in them.
 
 .. list-table::
    :header-rows: 1
@@ -213,9 +214,9 @@ plan with small ngspice decks on stand-ins for the parts not drawn yet. Rows 16 
      - minor
      - The slip drives lna_tank's L5 switch and its pull-up from the first element's decode in place of SEL5, which
        leaves the L5 plate on in L2.
-     - The decoder_l5 fault (tests/faults/decoder_l5.patch, schematic and layout alike). On a patched copy the
-       L2 gain read 17.57 dB at ss_hot against 18 dB (``signoff sim signoff/klaro_lna.toml ac``, 2026-12-24
-       17:05 UTC), and lna_tank's bank_c_l2 left its window at the ss corners.
+     - The decoder_l5 fault (tests/faults/decoder_l5.patch, schematic and layout alike), caught by gain_l2 at
+       17.57 dB at ss_hot in the clean-clone CI run of commit 83afb98. lna_tank's bank_c_l2 leaves its window at the
+       ss corners too.
    * - 21
      - A wider MN2 starts the reference without its start-up at 85 C, which would hide the start-up fault.
      - minor
@@ -246,12 +247,14 @@ plan with small ngspice decks on stand-ins for the parts not drawn yet. Rows 16 
      - minor
      - L5's budget is 6.3 mW at tt. The longer Ls (1.12 nH) raised the real part, so branch C adds only 2 units
        to L2's 42, and the L5 Cext plate was left out (doc/failures.rst).
-     - power_l5 in the sign-off run: 6.06 mW at tt. doc/spread.rst (``make spread``, run of 2026-12-24 17:34 UTC)
-       reads 6.92 mW in L5 at tt at IREF's +3σ, and no row fails at ±3σ.
+     - power_l5 in the clean-clone CI run of commit 83afb98: 6.05 mW at tt. doc/spread.rst (``make spread``, run
+       of 2026-12-24 17:34 UTC) reads 6.92 mW in L5 at tt at IREF's +3σ, and no row fails at ±3σ.
    * - 26
      - The CI time estimate started from one fast run, and L5, the enable and the trim add about 86 CPU minutes.
      - minor
-     - The whole-amplifier benches were cut before the new ones are added: function and iip3 integrate
-       trapezoidally and iip3 steps 20 ps, the start-up record ends at 60 µs and the loop record at 200 ns, each
-       checked to move its figures by less than 0.1 dB (doc/failures.rst).
-     - The clean-clone CI time in the README.
+     - The whole-amplifier benches were cut before the new ones are added. function and iip3 integrate
+       trapezoidally, and iip3 steps 20 ps in place of 10 ps, which moved its figures by 0.03 dB or less and halved
+       its time (doc/failures.rst). The start-up record ends at 60 µs in place of 100 µs: read at 60 µs, the
+       100 µs records of 2026-12-24 16:40 UTC at tt gave the same settle and power to four digits. The loop record
+       ends at 200 ns in place of 300 ns, and its overshoot stays 0 in every band.
+     - The clean-clone CI run of commit 83afb98 took 19 minutes 13 seconds (README).

@@ -269,8 +269,8 @@ Tone gain lost to gear integration
 On the first extraction with L5, the function bench read 21.69, 21.59 and 22.25 dB (L2, L1, L5) at tt against the
 ac bench's 21.92, 21.99 and 22.39 dB (``signoff sim signoff/klaro_lna.toml ac function --corner tt``, 2026-12-24
 16:40 UTC). Gear integration, which the configuration sets for the kit's MOS models, damps the tank's ringing at a
-20 ps step. The function deck now sets trapezoidal integration, and reads 21.90, 21.94 and 22.39 dB (16:55 UTC), 0.1
-dB or less under the ac bench at every corner. The iip3 deck was changed the same way and now steps 20 ps: its
+20 ps step. The function deck now sets trapezoidal integration, and reads 21.90, 21.94 and 22.39 dB (16:55 UTC). In the
+clean-clone CI run of commit 83afb98 it lies within 0.15 dB of the ac bench at every corner in every band. The iip3 deck was changed the same way and now steps 20 ps: its
 figures moved by 0.03 dB or less against gear at 10 ps (-1.88, -6.18 and -3.34 dBm against -1.85, -6.15 and
 -3.34 dBm), and the run took 335 s in place of 633 s. The earlier note on the iip3 time step was made with gear.
 

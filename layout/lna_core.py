@@ -85,6 +85,7 @@ drawing.box("Metal2", TRUNK[0], band_tank.bottom, band_tank.right, band_tank.top
 l5_input, l5_tank, l5_mirror = pad(INPUT, 36.5, 191.5, 39.5, 200.0), pad(TANK, 0.0, 5.3, 3.0, 8.3), pad(MIRROR, 0.0, 16.4, 3.0, 19.4)
 L5_TRUNK = (58.6, 59.6)
 L5_BRIDGE = (200.6, 202.2)
+L5_DROP = 50.5  # via stack down to the mirror's pin, east of bias_mirror
 l5_x = sum(L5_TRUNK) / 2
 drawing.box("Metal4", L5_TRUNK[0], l5_tank.bottom, L5_TRUNK[1], l5_mirror.top)
 drawing.box("Metal2", L5_TRUNK[0], l5_tank.bottom, l5_tank.right, l5_tank.top)
@@ -93,9 +94,9 @@ drawing.box("Metal2", l5_input.left, l5_input.bottom, l5_input.right, L5_BRIDGE[
 drawing.via("Metal2", "Metal5", l5_input.center().x, sum(L5_BRIDGE) / 2, 2, 2)
 drawing.box("Metal5", l5_input.left, L5_BRIDGE[0], L5_TRUNK[1], L5_BRIDGE[1])
 drawing.via("Metal4", "Metal5", l5_x, sum(L5_BRIDGE) / 2, 2, 2)
-drawing.box("Metal4", 50.0, l5_mirror.bottom, L5_TRUNK[1], l5_mirror.top)
-drawing.box("Metal2", l5_mirror.left, l5_mirror.bottom, 51.0, l5_mirror.top)
-drawing.via("Metal2", "Metal4", 50.5, l5_mirror.center().y, 2, 2)
+drawing.box("Metal4", L5_DROP - 0.5, l5_mirror.bottom, L5_TRUNK[1], l5_mirror.top)
+drawing.box("Metal2", l5_mirror.left, l5_mirror.bottom, L5_DROP + 0.5, l5_mirror.top)
+drawing.via("Metal2", "Metal4", L5_DROP, l5_mirror.center().y, 2, 2)
 
 # PORTS
 drawing.label("RFIN", "Metal3", 1.5, 195.0)

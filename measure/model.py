@@ -94,8 +94,8 @@ def fit_small_signal(folder, band, centre, bond_wire):
 
 def saturation_voltage(delta, current):
     """The tanh's saturation voltage with the same third-order term as the odd part of the sweep at small drive, and
-    so the same IM3. A stage that expands (a positive cubic term) takes the tanh of the same size of term, and one that bends
-    less than a tanh of LINEAR takes LINEAR."""
+    so the same IM3. A stage that expands (a positive cubic term) takes the tanh of the same size of term, and one
+    that bends less than a tanh of LINEAR takes LINEAR."""
     inside = np.abs(delta) <= CUBIC_SPAN + 1e-9
     odd = (current[inside] - current[inside][::-1]) / 2
     basis = np.stack([delta[inside] ** power for power in (1, 3, 5, 7)], axis=1)

@@ -11,9 +11,9 @@ PDK_ROOT ?= /opt/pdk
 
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs ss_hot_bcs
 
-.PHONY: all netlists layout rules pictures venv model sim crossings records spread coupling plots check test signoff clean
+.PHONY: all netlists layout lef rules pictures venv model sim touchstone crossings records spread coupling modes plots check test signoff clean
 
-all: netlists layout model venv
+all: netlists layout model venv lef
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -37,6 +37,13 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd output=$@ >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { cat build/gds/$*.log; echo "no GDS from $<"; exit 1; }
+
+# The IP's LEF abstract: a PIN on each port's labelled metal, and OBS over the rest of the metal.
+lef: build/lef/klaro_lna.lef
+
+build/lef/klaro_lna.lef: build/gds/klaro_lna.gds layout/lef.py $(VENV)/.done
+	@mkdir -p build/lef
+	$(PYTHON) layout/lef.py $< $@
 
 # A small PNG of each drawn cell for the docs, committed.
 pictures: $(LAYOUTS)
@@ -68,9 +75,26 @@ $(VENV)/.done: requirements.txt
 sim: netlists layout model venv
 	signoff sim signoff/klaro_lna.toml $(BENCHES) --corner tt --samples 0
 
+# The whole IP's two-port in each band at the four CI corners, from the sp bench, as
+# build/touchstone/klaro_lna_BAND_CORNER.s2p.
+comma := ,
+TOUCHSTONE_CORNERS := tt,ss_cold,ss_hot,ff_cold
+TOUCHSTONE_BANDS := l2 l1 l5
+
+touchstone: netlists layout model venv
+	signoff sim signoff/klaro_lna.toml sp --corner $(TOUCHSTONE_CORNERS) --samples 0 --out build/touchstone_run
+	@rm -rf build/touchstone && mkdir -p build/touchstone
+	@missing=0; \
+	for corner in $(subst $(comma), ,$(TOUCHSTONE_CORNERS)); do for band in $(TOUCHSTONE_BANDS); do \
+		source=build/touchstone_run/spec/sp/$$corner/sp_$$band.s2p; \
+		if test -s $$source; then cp $$source build/touchstone/klaro_lna_$${band}_$$corner.s2p; \
+		else echo "no $$source"; missing=1; fi; \
+	done; done; \
+	exit $$missing
+
 # Run once outside CI before the corners close, and record the result in doc/crossings.rst.
 crossings: netlists venv
-	@for corner in $(CROSSINGS); do for bench in ac noise sp startup function; do \
+	@for corner in $(CROSSINGS); do for bench in ac noise sp startup function enable; do \
 		signoff sim records/crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \
 	done; done
 
@@ -85,6 +109,10 @@ spread: netlists layout venv
 # The ac bench with the RFIN and Ls bond wires coupled, into doc/coupling.rst.
 coupling: netlists layout venv
 	$(PYTHON) records/coupling.py
+
+# BAND, L5 and EN changed at run time with a tone at the band centre, on the extraction at tt, into doc/modes.rst.
+modes: netlists layout model venv
+	$(PYTHON) records/modes.py
 
 # The datasheet's plots, from the last records run.
 plots: $(VENV)/.plots
@@ -101,7 +129,7 @@ test: venv
 # the time, so the configurations run side by side, each into its own log, which is printed whole once all end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout model venv
+signoff: netlists layout model venv lef
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

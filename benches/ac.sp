@@ -1,6 +1,7 @@
 * klaro-lna ac: gain from the source EMF and input match in both bands
 .include design/klaro_lna.spice
 .include benches/board.spice
+.include benches/pins.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * klaro-lna function: a 1 mV tone at each band centre through the whole amplifier in transient
 .include design/klaro_lna.spice
 .include benches/board.spice
+.include benches/pins.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9
 * KLU solves the extracted core's transient 20 to 30% faster than the sparse solver, with the same figures.

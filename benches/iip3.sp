@@ -2,6 +2,7 @@
 * Every product is a multiple of 10.23 MHz, so the last whole 97.75 ns period, after 27 ns of settling, holds them all.
 .include design/klaro_lna.spice
 .include benches/board.spice
+.include benches/pins.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9 tone=11.25m
 * KLU solves the extracted core's transient 20 to 30% faster than the sparse solver, with the same figures.

@@ -1,11 +1,13 @@
 * lna_input alone: input impedance at RFIN with SRC on the bond wire, at each band's design current
 .include benches/board.spice
-.param band=0 l5=0 f0=1.2276e9 idesign=4.6m
+.param band=0 l5=0 en=1 f0=1.2276e9 idesign=4.6m
 VDD vdd 0 {vdd}
 EBAND bandsrc 0 vdd 0 {band}
 RBAND bandsrc band 1k
 EL5 l5src 0 vdd 0 {l5}
 RL5 l5src l5 1k
+EEN ensrc 0 vdd 0 {en}
+REN ensrc en 1k
 
 * BIAS
 * VCAS comes from two long diodes at 10 uA as in bias_mirror. VG comes from a servo that holds the stage at the
@@ -23,7 +25,7 @@ BVG vg 0 V = 0.6 + 0.6*tanh((v(servo) - 0.6)/0.6)
 * DEVICE
 * 1 A into RFIN, so v(rfin) is the input impedance.
 IIN 0 rfin dc 0 ac 1
-XDUT rfin vg vcas band l5 src out vdd 0 lna_input
+XDUT rfin vg vcas band l5 en src out vdd 0 lna_input
 XLS src 0 bond_wire f0={f0}
 
 .control

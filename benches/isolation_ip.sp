@@ -3,10 +3,7 @@
 .include benches/board.spice
 .param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}
-EBAND bandsrc 0 vdd 0 {band}
-RBAND bandsrc band 1k
-EL5 l5src 0 vdd 0 {l5}
-RL5 l5src l5 1k
+.include benches/pins.spice
 
 * PORTS, BOARD AND LOADS
 RS in 0 50
@@ -17,7 +14,7 @@ XMIX out mixer_gm
 CBLOCK out port2 1u
 R2 port2 emf2 50
 V2 emf2 0 dc 0 ac 1
-XDUT rfin src out band l5 vdd 0 klaro_lna
+XDUT rfin src out band l5 en trim0 trim1 trim2 vdd 0 klaro_lna
 
 .include benches/isolation_sweep.sp
 .end

@@ -1,12 +1,14 @@
 * bias_mirror alone: current of a copy of the input stage in each band state, IREF swept about its design value
-.param band=0 l5=0
+.param band=0 l5=0 en=1
 VDD vdd 0 {vdd}
 EBAND bandsrc 0 vdd 0 {band}
 RBAND bandsrc band 1k
 EL5 l5src 0 vdd 0 {l5}
 RL5 l5src l5 1k
+EEN ensrc 0 vdd 0 {en}
+REN ensrc en 1k
 IREF iref 0 20u
-XDUT band l5 iref vg vcas vdd 0 bias_mirror
+XDUT band l5 en iref vg vcas vdd 0 bias_mirror
 
 * STAGE COPY
 * M1 and M2 as single kit devices with the same finger width as the 20 units of lna_input.

@@ -4,6 +4,7 @@
 * core renames M1's fingers, and the measurement takes M1's gate-resistance share from every rgate source in them.
 .include design/klaro_lna.spice
 .include benches/board.spice
+.include benches/pins.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9
 .options sparse

@@ -1,8 +1,11 @@
 * bias_ref alone: IREF into a copy of bias_mirror's reference diode, after a supply ramp of 10 us from 0 V
 * The supply is written dc {vdd} so that an operating point solves at full supply, while the transient starts from
 * 0 V. A self-biased loop can rest at zero current, so IREF is read at the end of the transient, not from the op.
+.param en=1
 VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-XDUT iref vdd 0 bias_ref
+EEN ensrc 0 vdd 0 {en}
+REN ensrc en 1k
+XDUT en iref vdd 0 bias_ref
 
 * LOAD
 * MREF of bias_mirror: eight 4 um by 1 um PMOS units as one device of the same finger width.

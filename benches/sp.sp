@@ -1,6 +1,7 @@
 * klaro-lna sp: two-port from the board input to the mixer input, 0.1 to 10 GHz, both band states
 .include design/klaro_lna.spice
 .include benches/board.spice
+.include benches/pins.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}

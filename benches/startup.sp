@@ -2,6 +2,7 @@
 * The supply is written dc {vdd} so that an operating point solves at full supply, while the transient starts from 0 V.
 .include design/klaro_lna.spice
 .include benches/board.spice
+.include benches/pins.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9
 * KLU solves the extracted core's transient 20 to 30% faster than the sparse solver, with the same figures.

@@ -11,6 +11,7 @@ C {ipin.sym} -700 -420 0 0 {name=p4 lab=BAND}
 C {iopin.sym} 0 -600 0 1 {name=p5 lab=VDD}
 C {iopin.sym} 0 280 0 1 {name=p6 lab=VSS}
 C {ipin.sym} -700 -230 0 0 {name=p7 lab=L5}
+C {ipin.sym} -700 400 0 0 {name=p8 lab=EN}
 N 0 -600 450 -600 {lab=VDD}
 N 450 -600 800 -600 {lab=VDD}
 N 800 -600 1020 -600 {lab=VDD}
@@ -92,6 +93,62 @@ T {Same sizes as
 the L5 inverter} -230 -60 0 0 0.2 0.2 {layer=8}
 N -200 -400 240 -400 {lab=SEL1}
 C {lab_wire.sym} 0 -400 0 0 {name=l1 lab=SEL1}
+
+T {POWER-DOWN} -700 180 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -580 340 0 0 {name=MINVENP w=1u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 480 0 0 {name=MINVENN w=0.5u l=0.13u ng=1}
+N -700 400 -620 400 {lab=EN}
+N -620 250 -620 340 {lab=EN}
+N -620 340 -620 400 {lab=EN}
+N -620 400 -620 480 {lab=EN}
+N -620 340 -600 340 {lab=EN}
+N -620 480 -600 480 {lab=EN}
+N -560 340 -560 310 {lab=VDD}
+N -560 310 -560 280 {lab=VDD}
+C {lab_pin.sym} -560 280 0 1 {name=l44 lab=VDD}
+N -560 480 -560 510 {lab=VSS}
+N -560 510 -560 540 {lab=VSS}
+C {lab_pin.sym} -560 540 0 1 {name=l45 lab=VSS}
+N -560 370 -560 400 {lab=ENB}
+N -560 400 -560 450 {lab=ENB}
+N -560 400 -460 400 {lab=ENB}
+C {lab_wire.sym} -510 400 0 0 {name=l46 lab=ENB}
+T {Same sizes as
+the L5 inverter} -700 580 0 0 0.2 0.2 {layer=8}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 250 0 0 {name=MOFFIREF w=1u l=0.13u ng=1}
+N -620 250 -340 250 {lab=EN}
+N -300 250 -300 220 {lab=VDD}
+N -300 220 -300 190 {lab=VDD}
+C {lab_pin.sym} -300 190 0 1 {name=l47 lab=VDD}
+N -300 280 -300 320 {lab=IREF}
+C {lab_pin.sym} -300 320 0 1 {name=l48 lab=IREF}
+T {Holds IREF at VDD with EN low,
+so the source units copy no
+leakage of an idle reference} -260 200 0 0 0.2 0.2 {layer=8}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 560 0 0 {name=MOFFVG w=1u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 560 0 0 {name=MOFFVCAS w=1u l=0.13u ng=1}
+N -460 400 -460 560 {lab=ENB}
+N -460 560 -440 560 {lab=ENB}
+N -460 400 -240 400 {lab=ENB}
+N -240 400 -240 560 {lab=ENB}
+N -240 560 -220 560 {lab=ENB}
+N -400 530 -400 490 {lab=VG}
+C {lab_pin.sym} -400 490 0 1 {name=l49 lab=VG}
+N -400 560 -400 590 {lab=VSS}
+N -400 590 -400 620 {lab=VSS}
+C {lab_pin.sym} -400 620 0 1 {name=l50 lab=VSS}
+N -180 530 -180 490 {lab=VCAS}
+C {lab_pin.sym} -180 490 0 1 {name=l51 lab=VCAS}
+N -180 560 -180 590 {lab=VSS}
+N -180 590 -180 620 {lab=VSS}
+C {lab_pin.sym} -180 620 0 1 {name=l52 lab=VSS}
+T {Empties CVG in a
+few tens of ns} -440 650 0 0 0.2 0.2 {layer=8}
+T {Empties the VCAS
+decoupling of lna_input
+(3.75 pF) as fast} -220 650 0 0 0.2 0.2 {layer=8}
 
 T {BRANCH SWITCHES} 240 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -230 2 1 {name=MPASSN w=1u l=0.5u ng=1}

@@ -15,6 +15,9 @@ T {BAND} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=L5 dir=in}
 L 4 -100 20 -80 20 {}
 T {L5} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=EN dir=in}
+L 4 -100 40 -80 40 {}
+T {EN} -75 34 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=IREF dir=inout}
 L 4 100 0 80 0 {}
 T {IREF} 75 -6 0 1 0.2 0.2 {}

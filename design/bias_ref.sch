@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} 1240 -220 0 0 {name=p1 lab=IREF}
 C {iopin.sym} -260 -440 0 1 {name=p2 lab=VDD}
 C {iopin.sym} -260 120 0 1 {name=p3 lab=VSS}
+C {ipin.sym} -960 -240 0 0 {name=p4 lab=EN}
 N -260 -440 -80 -440 {lab=VDD}
 N -80 -440 180 -440 {lab=VDD}
 N 180 -440 420 -440 {lab=VDD}
@@ -17,6 +18,62 @@ N -220 120 -80 120 {lab=VSS}
 N -80 120 180 120 {lab=VSS}
 N 180 120 480 120 {lab=VSS}
 N 480 120 1140 120 {lab=VSS}
+
+T {POWER-DOWN} -960 -560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -320 0 0 {name=MINVP w=1u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -160 0 0 {name=MINVN w=0.5u l=0.13u ng=1}
+N -960 -240 -840 -240 {lab=EN}
+N -840 -430 -840 -320 {lab=EN}
+N -840 -320 -840 -240 {lab=EN}
+N -840 -240 -840 -160 {lab=EN}
+N -840 -320 -820 -320 {lab=EN}
+N -840 -160 -820 -160 {lab=EN}
+N -780 -320 -780 -350 {lab=VDD}
+N -780 -350 -780 -380 {lab=VDD}
+C {lab_pin.sym} -780 -380 0 1 {name=l11 lab=VDD}
+N -780 -160 -780 -130 {lab=VSS}
+N -780 -130 -780 -100 {lab=VSS}
+C {lab_pin.sym} -780 -100 0 1 {name=l12 lab=VSS}
+N -780 -290 -780 -240 {lab=ENB}
+N -780 -240 -780 -190 {lab=ENB}
+N -780 -240 -640 -240 {lab=ENB}
+C {lab_wire.sym} -720 -240 0 0 {name=l13 lab=ENB}
+T {Static inverter,
+near minimum size} -960 -60 0 0 0.2 0.2 {layer=8}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -430 0 0 {name=MOFFVP w=1u l=0.13u ng=1}
+N -840 -430 -620 -430 {lab=EN}
+N -580 -430 -580 -460 {lab=VDD}
+N -580 -460 -580 -490 {lab=VDD}
+C {lab_pin.sym} -580 -490 0 1 {name=l14 lab=VDD}
+N -580 -400 -580 -360 {lab=VP}
+C {lab_pin.sym} -580 -360 0 1 {name=l15 lab=VP}
+T {Holds VP at VDD with EN low.
+Off, it leaks far less
+than the 1 uA in RB} -540 -520 0 0 0.2 0.2 {layer=8}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -40 0 0 {name=MOFFVN w=1u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -460 -40 0 0 {name=MOFFSU w=0.5u l=0.13u ng=1}
+N -640 -240 -640 -40 {lab=ENB}
+N -640 -40 -620 -40 {lab=ENB}
+N -640 -240 -500 -240 {lab=ENB}
+N -500 -240 -500 -40 {lab=ENB}
+N -500 -40 -480 -40 {lab=ENB}
+N -580 -70 -580 -110 {lab=VN}
+C {lab_pin.sym} -580 -110 0 1 {name=l16 lab=VN}
+N -580 -40 -580 -10 {lab=VSS}
+N -580 -10 -580 20 {lab=VSS}
+C {lab_pin.sym} -580 20 0 1 {name=l17 lab=VSS}
+N -440 -70 -440 -110 {lab=SU}
+C {lab_pin.sym} -440 -110 0 1 {name=l18 lab=SU}
+N -440 -40 -440 -10 {lab=VSS}
+N -440 -10 -440 20 {lab=VSS}
+C {lab_pin.sym} -440 20 0 1 {name=l19 lab=VSS}
+T {Holds VN at VSS
+with EN low} -640 50 0 0 0.2 0.2 {layer=8}
+T {Sinks the 0.1 uA of MS3
+so the start-up branch
+stays off with EN low} -500 50 0 0 0.2 0.2 {layer=8}
 
 T {START-UP} -260 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -240 0 1 {name=MS1 w=1u l=1u ng=1}

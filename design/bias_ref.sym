@@ -9,6 +9,9 @@ E {}
 B 4 -80 -20 80 60 {}
 T {@symname} -60 70 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
+L 4 -100 0 -80 0 {}
+T {EN} -75 -6 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=IREF dir=inout}
 L 4 100 0 80 0 {}
 T {IREF} 75 -6 0 1 0.2 0.2 {}

@@ -11,8 +11,9 @@ C {ipin.sym} 80 -20 0 0 {name=p4 lab=VG}
 C {ipin.sym} 80 -100 0 0 {name=p5 lab=VCAS}
 C {ipin.sym} 80 620 0 0 {name=p6 lab=BAND}
 C {iopin.sym} 80 680 0 1 {name=p7 lab=VDD}
-C {iopin.sym} 80 1080 0 1 {name=p8 lab=VSS}
+C {iopin.sym} 80 1200 0 1 {name=p8 lab=VSS}
 C {ipin.sym} 80 800 0 0 {name=p9 lab=L5}
+C {ipin.sym} 80 560 0 0 {name=p10 lab=EN}
 T {INPUT PAIR} 960 -380 0 0 0.4 0.4 {}
 T {M2_1 to M2_20: same unit as M1, each pair shares its diffusion} 960 -310 0 0 0.2 0.2 {}
 T {M1_1 to M1_20: 20 units bring the 40 ohm rgo of one unit down to 2 ohm in parallel.
@@ -399,7 +400,7 @@ XSW near VDD in L1} 100 260 0 0 0.2 0.2 {}
 T {CSW: switched Cext, on in L2, and L5 (4.2% below L2) matches on it
 with its own current. 19.6 um sets the L2 match with Lg 13.2 nH.} 540 160 0 0 0.2 0.2 {}
 T {MSW: Ron 6 ohm, about 1/37 of 1/(w Csw) in L2 and L5} 560 320 0 0 0.2 0.2 {}
-T {DECODER} 80 560 0 0 0.4 0.4 {}
+T {DECODER} 80 460 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 740 0 0 {name=MPL w=2u l=0.13u ng=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 860 0 0 {name=MNL w=1u l=0.13u ng=1}
 N 80 800 150 800 {lab=L5}
@@ -416,13 +417,15 @@ C {lab_wire.sym} 280 800 0 0 {name=l49 lab=L5B}
 N 220 710 220 680 {lab=VDD}
 N 220 740 280 740 {lab=VDD}
 N 280 740 280 680 {lab=VDD}
-N 220 890 220 1080 {lab=VSS}
+N 220 890 220 1200 {lab=VSS}
 N 220 860 280 860 {lab=VSS}
-N 280 860 280 1080 {lab=VSS}
+N 280 860 280 1200 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 740 0 0 {name=MNANDPA w=2u l=0.13u ng=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 740 0 0 {name=MNANDPB w=2u l=0.13u ng=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 860 0 0 {name=MNANDNB w=2u l=0.13u ng=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 980 0 0 {name=MNANDNA w=2u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 740 0 0 {name=MNANDPC w=2u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 860 0 0 {name=MNANDNB w=3u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 980 0 0 {name=MNANDNA w=3u l=0.13u ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1100 0 0 {name=MNANDNC w=3u l=0.13u ng=1}
 N 80 620 400 620 {lab=BAND}
 N 400 620 400 740 {lab=BAND}
 N 400 740 440 740 {lab=BAND}
@@ -430,37 +433,54 @@ N 440 980 420 980 {lab=BAND}
 C {lab_pin.sym} 420 980 0 0 {name=l53 lab=BAND}
 N 600 740 580 740 {lab=L5B}
 C {lab_pin.sym} 580 740 0 0 {name=l50 lab=L5B}
+N 80 560 740 560 {lab=EN}
+N 740 560 740 740 {lab=EN}
+N 740 740 760 740 {lab=EN}
+N 440 1100 420 1100 {lab=EN}
+C {lab_pin.sym} 420 1100 0 0 {name=l54 lab=EN}
 N 480 770 480 800 {lab=SEL1}
 N 640 770 640 800 {lab=SEL1}
+N 800 770 800 800 {lab=SEL1}
 N 480 800 640 800 {lab=SEL1}
 N 480 800 480 830 {lab=SEL1}
-N 640 800 760 800 {lab=SEL1}
-C {lab_pin.sym} 760 800 0 1 {name=l51 lab=SEL1}
+N 640 800 800 800 {lab=SEL1}
+N 800 800 920 800 {lab=SEL1}
+C {lab_pin.sym} 920 800 0 1 {name=l51 lab=SEL1}
 N 480 890 480 950 {lab=NANDMID}
 C {lab_wire.sym} 480 920 0 1 {name=l52 lab=NANDMID}
+N 480 1010 480 1070 {lab=NANDLOW}
+C {lab_wire.sym} 480 1040 0 1 {name=l55 lab=NANDLOW}
 N 480 710 480 680 {lab=VDD}
 N 480 740 540 740 {lab=VDD}
 N 540 740 540 680 {lab=VDD}
 N 640 710 640 680 {lab=VDD}
 N 640 740 700 740 {lab=VDD}
 N 700 740 700 680 {lab=VDD}
+N 800 710 800 680 {lab=VDD}
+N 800 740 860 740 {lab=VDD}
+N 860 740 860 680 {lab=VDD}
 N 80 680 220 680 {lab=VDD}
 N 220 680 280 680 {lab=VDD}
 N 280 680 480 680 {lab=VDD}
 N 480 680 540 680 {lab=VDD}
 N 540 680 640 680 {lab=VDD}
 N 640 680 700 680 {lab=VDD}
+N 700 680 800 680 {lab=VDD}
+N 800 680 860 680 {lab=VDD}
 N 480 860 540 860 {lab=VSS}
 N 540 860 540 980 {lab=VSS}
 N 480 980 540 980 {lab=VSS}
-N 540 980 540 1080 {lab=VSS}
-N 480 1010 480 1080 {lab=VSS}
-N 80 1080 220 1080 {lab=VSS}
-N 220 1080 280 1080 {lab=VSS}
-N 280 1080 480 1080 {lab=VSS}
-N 480 1080 540 1080 {lab=VSS}
+N 540 980 540 1100 {lab=VSS}
+N 480 1100 540 1100 {lab=VSS}
+N 540 1100 540 1200 {lab=VSS}
+N 480 1130 480 1200 {lab=VSS}
+N 80 1200 220 1200 {lab=VSS}
+N 220 1200 280 1200 {lab=VSS}
+N 280 1200 480 1200 {lab=VSS}
+N 480 1200 540 1200 {lab=VSS}
 T {MPL, MNL: L5 to L5B, the PMOS twice
-the NMOS for a threshold near mid-rail} 80 1120 0 0 0.2 0.2 {}
-T {SEL1 = NAND(BAND, L5B), high in L2 and L5.
-2 um each: the series NMOS pull down like
-1 um, and one PMOS alone holds MSW's gate in L2.} 780 860 0 0 0.2 0.2 {}
+the NMOS for a threshold near mid-rail} 80 1240 0 0 0.2 0.2 {}
+T {SEL1 = NAND3(BAND, L5B, EN), high in L2 and L5,
+and high with EN low so that MSW is on and MPU off.
+3 um each: the three series NMOS pull down like
+1 um, and one PMOS alone holds MSW's gate high.} 940 860 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 100 {}
-T {@symname} -60 110 0 0 0.25 0.25 {}
+B 4 -80 -20 80 120 {}
+T {@symname} -60 130 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=RFIN dir=in}
 L 4 -100 0 -80 0 {}
@@ -24,6 +24,9 @@ T {BAND} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=L5 dir=in}
 L 4 -100 80 -80 80 {}
 T {L5} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=EN dir=in}
+L 4 -100 100 -80 100 {}
+T {EN} -75 94 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=SRC dir=inout}
 L 4 100 0 80 0 {}
 T {SRC} 75 -6 0 1 0.2 0.2 {}

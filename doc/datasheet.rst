@@ -113,6 +113,15 @@ RFIN and SRC are bond pads of the IP. The other pins are labelled on metal for t
      - Metal4
      - in
      - 1 selects L5 whatever BAND is, 0 leaves BAND's choice, static CMOS levels
+   * - EN
+     - Metal4, between lna_core and bias_ref
+     - in
+     - 1 runs the IP, 0 powers it down; CMOS levels, may change at run time
+   * - TRIM0, TRIM1, TRIM2
+     - Metal2, south edge
+     - in
+     - binary code of the tank trim, TRIM2 the most significant; static CMOS levels; 100 is the default, at which
+       every row of the specification is measured
    * - VDD
      - Metal4
      - supply

@@ -319,3 +319,43 @@ Small via islands on the L5 route
 The first L5 route in lna_core used single via stacks from Metal2 to Metal4 and Metal5, whose Metal3 and Metal4
 islands broke the kit's minimum area (M3.d, M4.d) at three places (``signoff run signoff/lna_core.toml``,
 2026-12-24). The stacks are now 2 × 2.
+
+The model's noise fit in L5 ran in L2
+-------------------------------------
+
+The model's noise fixture (benches/model/noise.sp) drove BAND but had no source on L5, and its L5 run set a
+parameter that nothing read. A node that only gates touch rests at VSS through ngspice's gmin, so the L5 noise fit ran
+with the IP in L2 and the model's vn in L5 was L2's. This came to light when every bench took its pin drive from one
+file, benches/pins.spice, for the enable and the trim pins; every deck of the whole IP now drives BAND, L5, EN and the
+trim code from there.
+
+lna_core's OUT label over a gap in TopMetal1
+--------------------------------------------
+
+With the trim bank in lna_tank, the band plates' TopMetal1 sheet was redrawn and the point where lna_core labelled
+OUT (100, 108 in lna_core) came to lie between two plates, where the tank has no TopMetal1. The label then named a
+net of its own, and LVS of lna_core read 56 nets against 55, with port OUT lacking every tank plate and the cascode
+drain (``signoff run signoff/lna_core.toml --only lvs,drc``, 2026-12-24 21:00 UTC). lna_tank passed alone, where its
+own OUT label sits on its west strap. The label now sits on lna_core's OUT bridge between lna_input and the tank.
+
+Gain given to the trim at the default code
+------------------------------------------
+
+The default code 100 holds the weight-4 trim plates in the bank in every band, through their 280 µm switch, sized as
+the plan sizes the tank switch (Ron under 1/(40·ω·C) of its plates). That branch's loss lowered the bank Q at tt
+from 73.5 to 54.9 in L2, 43.9 to 32.0 in L1 and 124 to 71.4 in L5 (``signoff sim signoff/lna_tank.toml tank
+--corner tt``, 2026-12-24 20:58 UTC, against the clean-clone CI run of 83afb98), and the ac gain at tt from 22.04,
+22.04 and 22.49 dB to 21.82, 21.74 and 22.19 dB (``signoff sim signoff/klaro_lna.toml ac --corner tt``, 21:08 UTC).
+The bank's capacitance at the default code is where it was (3.18, 1.76 and 3.49 pF), and every limit and our ac gain
+aim of 21.5 dB still hold. A wider weight-4 switch alone would take back part of it, but its larger off capacitance
+shrinks TRIM2's net step: at 1.5 times the width the estimated step ratio falls from 4.19 to about 3.8, and at twice
+the width to about 3.5, outside the row's 3.6 to 4.4. The switches stay as drawn; the function gain aim of 22.0 dB at
+tt, which L1 had missed by 0.004 dB, now misses by more, and the pending row gain_target holds the new best.
+
+The mode-change record on the schematic
+---------------------------------------
+
+The mode-change record runs 10 µs of transient at 25 ps steps with a tone at the band centre. On the extraction of
+the whole IP 40 ns of it took 30 s (one ngspice thread, 2026-12-24 21:25 UTC), which puts one 10 µs run near two
+hours and the seven changes past the session. On the schematic netlists the same 40 ns took 6 s, so records/modes.py
+runs there; the wake-up and shutdown rows in CI stay on the extraction.

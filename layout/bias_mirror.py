@@ -91,6 +91,7 @@ VSS_PAD_X = 11.5
 VSS_NORTH_X = 36.75
 BAND_PAD_Y = 8.4
 L5_PAD_Y = 16.4
+EN_PAD_Y = 24.4
 
 drawing = Drawing("bias_mirror")
 tracks = defaultdict(list)
@@ -277,6 +278,78 @@ tracks[(round(channel["BAND"], 3), TRACK_WIDTH, "BAND")].append(PAD)
 tracks[(round(channel["L5"], 3), TRACK_WIDTH, "L5")].append(0.45)
 drawing.box("Metal2", 0.2, channel["L5"] - TRACK_WIDTH / 2, 0.7, L5_PAD_Y)
 
+# POWER-DOWN
+# A lower tier under the narrow switches of the device row. The VG and VCAS pull-downs share a source as one
+# two-finger NMOS, and so do the inverter PMOS and the IREF pull-up in the well. One poly line carries EN across
+# the inverter and the PMOS pair. VG and VCAS come west on Metal3 to their Metal4 drops, and EN and IREF come
+# down on Metal4 under the capacitor from the west pad and from the IREF spine.
+SWITCH_TOP = 3.9
+PULL_DOWN_X, INVERTER_X, PAIR_X = 27.35, 29.6, 32.3
+VG_LINE, VCAS_LINE, ENB_TRACK = 3.6, 4.5, 5.1
+EN_DROP_X, EN_LINE = 31.0, EN_PAD_Y + 1.5
+IREF_LINE = 27.2
+gate_y = SWITCH_TOP + 0.34
+
+
+def patch(layers, x, y):
+    """Metal around a lone via, up to the kit's minimum area."""
+    drawing.box(layers, x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+
+
+def rise(x, low, high):
+    drawing.box("Metal1", x - 0.08, low, x + 0.08, high)
+
+
+# VG and VCAS to VSS
+drawing.pcell("nmos", PULL_DOWN_X, SWITCH_TOP - 1.0, w="2u", l="0.13u", ng=2)
+vg_strip, vss_strip, vcas_strip = (PULL_DOWN_X + 0.15 + index * 0.51 for index in range(3))
+drawing.box("GatPoly", PULL_DOWN_X - 0.55, SWITCH_TOP + 0.18, PULL_DOWN_X + 0.98, SWITCH_TOP + 0.50)
+drawing.box("Cont", PULL_DOWN_X - 0.48, SWITCH_TOP + 0.26, PULL_DOWN_X - 0.32, SWITCH_TOP + 0.42)
+rise(PULL_DOWN_X - 0.40, SWITCH_TOP + 0.21, ENB_TRACK)
+strip_via(PULL_DOWN_X - 0.40, ENB_TRACK, "ENB")
+rise(vss_strip, SUPPLY_RAIL, SWITCH_TOP - 0.9)
+drawing.via("Metal1", "Metal3", vg_strip, VG_LINE)
+patch("Metal2", vg_strip, VG_LINE)
+rise(vcas_strip, SWITCH_TOP - 0.1, VCAS_LINE + 0.1)
+drawing.via("Metal1", "Metal3", vcas_strip, VCAS_LINE)
+patch("Metal2", vcas_strip, VCAS_LINE)
+
+# Metal3 lines west to the VG and VCAS drops
+drawing.box("Metal3", SPINE["VG"] - 0.15, VG_LINE - 0.15, vg_strip + 0.15, VG_LINE + 0.15)
+drawing.via("Metal3", "Metal4", SPINE["VG"], VG_LINE)
+drawing.box("Metal3", SPINE["VCAS"] - 0.15, VCAS_LINE - 0.15, vcas_strip + 0.15, VCAS_LINE + 0.15)
+drawing.via("Metal3", "Metal4", SPINE["VCAS"], VCAS_LINE)
+
+# inverter NMOS
+drawing.pcell("nmos", INVERTER_X, SWITCH_TOP - 0.5, w="0.5u", l="0.13u", ng=1)
+rise(INVERTER_X + 0.15, SUPPLY_RAIL, SWITCH_TOP - 0.4)
+rise(INVERTER_X + 0.66, SWITCH_TOP - 0.1, ENB_TRACK)
+strip_via(INVERTER_X + 0.66, ENB_TRACK, "ENB")
+
+# inverter PMOS and IREF to VDD
+drawing.pcell("pmos", PAIR_X, SWITCH_TOP - 1.0, w="2u", l="0.13u", ng=2)
+enb_strip, vdd_strip, iref_strip = (PAIR_X + 0.15 + index * 0.51 for index in range(3))
+drawing.box("pSD", PMOS_WELL + 0.15, SWITCH_TOP - 1.3, PAIR_X + 1.65, SWITCH_TOP + 0.65)
+rise(enb_strip, SWITCH_TOP - 0.1, ENB_TRACK)
+strip_via(enb_strip, ENB_TRACK, "ENB")
+rise(vdd_strip, SUPPLY_RAIL, SWITCH_TOP - 0.9)
+drawing.via("Metal1", "Metal4", iref_strip, SWITCH_TOP - 0.5)
+patch(["Metal2", "Metal3"], iref_strip, SWITCH_TOP - 0.5)
+
+# EN gate line
+drawing.box("GatPoly", INVERTER_X + 0.34, SWITCH_TOP + 0.18, PAIR_X + 0.98, SWITCH_TOP + 0.50)
+drawing.poly_contact(EN_DROP_X, gate_y)
+drawing.via("Metal1", "Metal4", EN_DROP_X, gate_y)
+patch(["Metal1", "Metal2", "Metal3"], EN_DROP_X, gate_y)
+
+# EN and IREF on Metal4
+drawing.via("Metal2", "Metal4", 0.7, EN_LINE, 2, 2)
+drawing.box("Metal4", 0.35, EN_LINE - 0.15, EN_DROP_X + 0.15, EN_LINE + 0.15)
+drawing.box("Metal4", EN_DROP_X - 0.15, gate_y - 0.15, EN_DROP_X + 0.15, EN_LINE + 0.15)
+drawing.via("Metal3", "Metal4", SPINE["IREF"], IREF_LINE)
+drawing.box("Metal4", SPINE["IREF"] - 0.15, IREF_LINE - 0.15, iref_strip + 0.15, IREF_LINE + 0.15)
+drawing.box("Metal4", iref_strip - 0.15, SWITCH_TOP - 0.65, iref_strip + 0.15, IREF_LINE + 0.15)
+
 # WELL AND TIES
 drawing.box("NWell", 0.76, VDD_RAIL - 0.74, WIDTH - 0.76, HEIGHT - 0.76)
 drawing.pcell("ntap1", 1.0, VDD_RAIL - 0.5, w=f"{WIDTH - 2:.2f}u", l="1u")
@@ -287,6 +360,9 @@ for spine in VDD_SPINES:
     drawing.pcell("ntap1", spine + inside - 0.5, VDD_RAIL + 0.9, w="1u", l=f"{HEIGHT - 2.4 - VDD_RAIL - 0.9:.2f}u")
     # Column vias sit on the source rows' VDD tracks; elsewhere their Metal2 notches a track.
     for y in [VDD_RAIL, HEIGHT - 1.5] + [SOURCE_Y + SOURCE_TRACK["VDD"] + ROW_PITCH * step for step in range(-5, 6)]:
+        # The EN pad lies over the west column.
+        if spine < CENTRE and EN_PAD_Y < y < EN_PAD_Y + PAD:
+            continue
         drawing.via("Metal1", "Metal3", spine, y, 2, 2)
     drawing.box("Metal3", spine - 0.6, 0, spine + 0.6, HEIGHT)
 
@@ -332,6 +408,7 @@ ports = [
     ("IREF", "Metal3", SPINE["IREF"] - PAD / 2, HEIGHT - PAD),
     ("BAND", "Metal2", 0, BAND_PAD_Y),
     ("L5", "Metal2", 0, L5_PAD_Y),
+    ("EN", "Metal2", 0, EN_PAD_Y),
 ]
 for net, layer, x, y in ports:
     drawing.box(layer, x, y, x + PAD, y + PAD)

@@ -217,6 +217,78 @@ drawing.via("Metal1", "Metal2", *rb_low)
 tracks[round(rb_low[1], 3)].append(rb_low[0])
 drop("VP", rb_low[1])
 
+# POWER-DOWN
+# Single-finger switches in row M east of the start-up devices, each with its gate tab west of it and its strips
+# going straight up or down to Metal2 tracks. The NMOS sources sit on row M's lower tie row; the PMOS lie in a
+# well of their own, whose tie takes VDD from the rail through a Metal3 riser east of the VP spine.
+SWITCH_TOP = ROW_Y[1] + 2.0
+EN_TRACK, ENB_TRACK = SWITCH_TOP + 3.5, SWITCH_TOP + 2.5
+EN_RISER, VDD_RISER = SPINE["VP"] + 1.3, MARGIN + 139.2
+SWITCH_WELL = (MARGIN + 135.0, SWITCH_TOP - 1.6, MARGIN + 140.2, SWITCH_TOP + 5.5)
+SWITCH_TIE_Y = SWITCH_TOP + 4.0
+EN_PAD_X = 80.0
+EN_FEED = 1.5  # Metal2 from the pad east to the riser, under the lowest tie row
+
+
+def switch(kind, x, width):
+    """A switch of l 0.13 um whose active ends at SWITCH_TOP; returns its strips and its gate contact."""
+    xs = device(kind, x, SWITCH_TOP - width, width, 0.13, 1)
+    drawing.box("GatPoly", x - 0.55, SWITCH_TOP + 0.18, x + 0.47, SWITCH_TOP + 0.50)
+    drawing.box("Cont", x - 0.48, SWITCH_TOP + 0.26, x - 0.32, SWITCH_TOP + 0.42)
+    return xs, x - 0.40
+
+
+def riser(x, low, high, track):
+    """Metal1 from low to high at x, joined to the Metal2 track at its far end."""
+    drawing.box("Metal1", x - 0.08, low, x + 0.08, high)
+    strip_via(x, track)
+
+
+# VN to VSS
+xs, gate = switch("nmos", MARGIN + 126.6, 1.0)
+riser(gate, SWITCH_TOP + 0.21, ENB_TRACK, ENB_TRACK)
+to_rail(xs[:1], SWITCH_TOP - 1.0, tie_top(ROW_Y[1]))
+riser(xs[1], SWITCH_TOP - 0.1, ROW_Y[1] + GATE_TRACK, ROW_Y[1] + GATE_TRACK)
+
+# SU to VSS
+xs, gate = switch("nmos", MARGIN + 128.4, 0.5)
+riser(gate, SWITCH_TOP + 0.21, ENB_TRACK, ENB_TRACK)
+to_rail(xs[:1], SWITCH_TOP - 0.5, tie_top(ROW_Y[1]))
+riser(xs[1], SWITCH_TOP - 0.1, ROW_Y[1] + 3.5, ROW_Y[1] + 3.5)
+
+# inverter NMOS
+xs, gate = switch("nmos", MARGIN + 130.2, 0.5)
+riser(gate, SWITCH_TOP + 0.21, EN_TRACK, EN_TRACK)
+to_rail(xs[:1], SWITCH_TOP - 0.5, tie_top(ROW_Y[1]))
+riser(xs[1], SWITCH_TOP - 0.1, ENB_TRACK, ENB_TRACK)
+
+# inverter PMOS and VP to VDD
+left, bottom, right, top = SWITCH_WELL
+drawing.box("NWell", left, bottom, right, top)
+drawing.pcell("ntap1", left + 0.7, SWITCH_TIE_Y, w=f"{right - left - 1.4:.2f}u", l="1u")
+xs, gate = switch("pmos", MARGIN + 136.2, 1.0)
+riser(gate, SWITCH_TOP + 0.21, EN_TRACK, EN_TRACK)
+drawing.box("Metal1", xs[0] - 0.08, SWITCH_TOP - 0.1, xs[0] + 0.08, SWITCH_TIE_Y + 0.5)
+riser(xs[1], SWITCH_TOP - 0.1, ENB_TRACK, ENB_TRACK)
+pull_up = MARGIN + 138.0
+xs, gate = switch("pmos", pull_up, 1.0)
+riser(gate, SWITCH_TOP + 0.21, EN_TRACK, EN_TRACK)
+drawing.box("Metal1", xs[0] - 0.08, SWITCH_TOP - 0.1, xs[0] + 0.08, SWITCH_TIE_Y + 0.5)
+riser(xs[1], ROW_Y[1] + 0.5, SWITCH_TOP - 0.9, ROW_Y[1] + 0.5)
+drawing.box("pSD", MARGIN + 135.45, SWITCH_TOP - 1.3, pull_up + 1.0, SWITCH_TOP + 0.65)
+
+# VDD riser from the rail
+drawing.via("Metal1", "Metal3", VDD_RISER, SWITCH_TIE_Y + 0.5, 2, 1)
+drawing.box("Metal2", VDD_RISER - 0.45, SWITCH_TIE_Y + 0.3, VDD_RISER + 0.45, SWITCH_TIE_Y + 0.7)
+drawing.box("Metal3", VDD_RISER - 0.35, SWITCH_TIE_Y + 0.2, VDD_RISER + 0.35, VDD_RAIL[0] + 0.5)
+
+# EN from its pad
+drawing.box("Metal2", EN_PAD_X + PIN / 2, EN_FEED - 0.15, EN_RISER + 0.3, EN_FEED + 0.15)
+drawing.via("Metal2", "Metal3", EN_RISER, EN_FEED)
+drawing.box("Metal3", EN_RISER - SPINE_WIDTH / 2, EN_FEED - 0.2, EN_RISER + SPINE_WIDTH / 2, EN_TRACK + 0.2)
+drawing.via("Metal2", "Metal3", EN_RISER, EN_TRACK)
+tracks[round(EN_TRACK, 3)].append(EN_RISER)
+
 # NWELL BLOCK
 drawing.box("NWell", MARGIN, WELL_Y, WELL_EAST, WELL_TOP)
 for tie_y in (WELL_Y + 0.5, WELL_TOP - 1.5):
@@ -310,6 +382,8 @@ for y, xs in tracks.items():
 iref = SPINE["IREF"]
 drawing.box("Metal3", iref - PIN / 2, 0, iref + PIN / 2, PIN)
 drawing.label("IREF", "Metal3", iref, PIN / 2)
+drawing.box("Metal2", EN_PAD_X - PIN / 2, 0, EN_PAD_X + PIN / 2, PIN)
+drawing.label("EN", "Metal2", EN_PAD_X, PIN / 2)
 drawing.label("VDD", "Metal3", WIDTH / 2, sum(VDD_RAIL) / 2)
 drawing.label("VSS", "Metal3", WIDTH / 2, sum(VSS_RAIL) / 2)
 

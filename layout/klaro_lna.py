@@ -115,6 +115,22 @@ drawing.box("Metal3", step, ref_vdd - RAIL, REF.disp.x + 1.0, ref_vdd + RAIL)
 via_columns("Via3", step, ref_vdd - RAIL, step + 3.0, ref_vdd + RAIL, 0.19, 0.48, 0.1)
 drawing.box("Metal4", VDD_TRUNK[0], ref_vdd - RAIL, step + 3.0, ref_vdd + RAIL)
 
+# EN
+# lna_core's Metal4 trunk continues north to bias_ref's pin on its south edge.
+en = core_labels["EN"][0]
+ref_en = ref_labels["EN"][0]
+drawing.box("Metal4", en.x - 0.5, en.y - 1.0, en.x + 0.5, ref_en.y)
+drawing.box("Metal4", min(en.x, ref_en.x) - 0.5, ref_en.y - 0.5, max(en.x, ref_en.x) + 0.5, ref_en.y + 0.5)
+drawing.via("Metal2", "Metal4", ref_en.x, ref_en.y, 2, 2)
+
+# TRIM
+# lna_core's Metal2 lines run on to the IP's south edge, clear east of src_pad.
+south_edge = SRC_PAD.disp.y
+for bit in range(3):
+    trim = core_labels[f"TRIM{bit}"][0]
+    drawing.box("Metal2", trim.x - 1.5, south_edge, trim.x + 1.5, CORE.y + 3.0)
+    drawing.label(f"TRIM{bit}", "Metal2", trim.x, south_edge + 1.5)
+
 # PORTS
 rfin_centre = RFIN_PAD * pya.DPoint(37.5, 37.5)
 src_centre = SRC_PAD * pya.DPoint(37.5, 37.5)
@@ -125,6 +141,7 @@ band = core_labels["BAND"][0]
 drawing.label("BAND", "Metal2", band.x, band.y)
 l5 = core_labels["L5"][0]
 drawing.label("L5", "Metal4", l5.x, l5.y)
+drawing.label("EN", "Metal4", en.x, (en.y + ref_en.y) / 2)
 drawing.label("VDD", "Metal4", sum(VDD_TRUNK) / 2, CORE.y + 100.0)
 drawing.label("VSS", "Metal3", sum(VSS_TRUNK) / 2, CORE.y + 240.0)
 

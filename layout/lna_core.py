@@ -26,15 +26,22 @@ def pad(where, x1, y1, x2, y2):
     return where * pya.DBox(x1, y1, x2, y2)
 
 
+def pin(labels, net):
+    """The centre of a block's one pin pad of a net, where its label sits."""
+    if len(labels.get(net, [])) != 1:
+        raise SystemExit(f"expected one {net} label in a block, found {len(labels.get(net, []))}")
+    return labels[net][0]
+
+
 def north_pad(labels, net, width):
     """The pad of 3 um height under the block's northmost label of a net, which sits at the pad's centre."""
     point = max(labels[net], key=lambda point: point.y)
     return pya.DBox(point.x - width / 2, point.y - 1.5, point.x + width / 2, point.y + 1.5)
 
 
-place("lna_input", INPUT)
+input_labels = place("lna_input", INPUT)
 tank_labels = place("lna_tank", TANK)
-place("bias_mirror", MIRROR)
+mirror_labels = place("bias_mirror", MIRROR)
 
 # OUT BRIDGE
 drawing.box("TopMetal1", 53.0, 100.0, 61.0, 114.0)
@@ -98,14 +105,37 @@ drawing.box("Metal4", L5_DROP - 0.5, l5_mirror.bottom, L5_TRUNK[1], l5_mirror.to
 drawing.box("Metal2", l5_mirror.left, l5_mirror.bottom, L5_DROP + 0.5, l5_mirror.top)
 drawing.via("Metal2", "Metal4", L5_DROP, l5_mirror.center().y, 2, 2)
 
+# EN
+# A Metal4 trunk from the tank's north pin up to the core's north edge, where klaro_lna takes it on to bias_ref.
+# The mirror's pin comes east on Metal2 north of the BAND route, lna_input's on Metal3 over the channel's Metal2
+# BAND trunk and under the Metal4 L5 trunk.
+en_tank, en_mirror, en_input = (pin(labels, "EN") for labels in (tank_labels, mirror_labels, input_labels))
+en_x = en_tank.x
+EN_TRUNK = (en_x - 0.5, en_x + 0.5)
+TOP = 286.3
+drawing.box("Metal4", EN_TRUNK[0], en_tank.y - 1.0, EN_TRUNK[1], TOP)
+drawing.via("Metal2", "Metal4", en_x, en_tank.y, 2, 2)
+drawing.box("Metal2", en_mirror.x - 1.5, en_mirror.y - 1.5, en_x + 1.0, en_mirror.y + 1.5)
+drawing.via("Metal2", "Metal4", en_x, en_mirror.y, 2, 2)
+drawing.box("Metal3", en_input.x - 1.5, en_input.y - 1.5, en_x + 1.0, en_input.y + 1.5)
+drawing.via("Metal3", "Metal4", en_x, en_input.y, 2, 2)
+
+# TRIM
+# Straight south on Metal2 from the tank's pins to the core's south edge.
+for bit in range(3):
+    trim = pin(tank_labels, f"TRIM{bit}")
+    drawing.box("Metal2", trim.x - 1.5, 0.0, trim.x + 1.5, trim.y + 1.5)
+    drawing.label(f"TRIM{bit}", "Metal2", trim.x, 1.5)
+
 # PORTS
 drawing.label("RFIN", "Metal3", 1.5, 195.0)
 drawing.label("SRC", "Metal3", 1.5, 110.0)
-drawing.label("OUT", "TopMetal1", 100.0, 108.0)
+drawing.label("OUT", "TopMetal1", 57.0, 107.0)  # on the bridge, where the tank and lna_input meet
 iref = pad(MIRROR, 7.5, 69.3, 10.5, 72.3)
 drawing.label("IREF", "Metal3", iref.center().x, iref.center().y)
 drawing.label("BAND", "Metal2", sum(TRUNK) / 2, 150.0)
 drawing.label("L5", "Metal4", l5_x, 150.0)
+drawing.label("EN", "Metal4", en_x, TOP - 1.5)
 drawing.label("VDD", "Metal5", 80.0, sum(VDD_RAIL) / 2)
 drawing.label("VSS", "Metal3", 70.0, 210.5)
 

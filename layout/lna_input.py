@@ -238,20 +238,21 @@ d.box("Metal3", 27.0, 183.2, 30.0, HEIGHT)
 
 # DECODER
 # MPU and the ntap form the lowest row. The PMOS of the L5 inverter and of the NAND share the well on the row
-# above, their NMOS lie on the next row, and each column shares one gate (L5, L5B, BAND).
+# above, their NMOS lie on the next row, and each column shares one gate (L5, L5B, BAND, EN).
 P_ROW = 172.5
 N_ROW = 178.5
-L5_COLUMN, L5B_COLUMN, BAND_COLUMN = 36.5, 39.0, 41.5
-d.box("NWell", 34.9, 167.5, 43.2, 175.5)
+STACK_TOP = N_ROW + 3.0
+L5_COLUMN, L5B_COLUMN, BAND_COLUMN, EN_COLUMN = 36.5, 39.0, 41.5, 44.0
+d.box("NWell", 34.9, 167.5, 45.7, 175.5)
 d.pcell("pmos", 35.6, 169.0, w="0.5u", l="2u", ng=1)
 d.pcell("ntap1", 39.1, 169.0, w="1u", l="1u")
-for column in (L5_COLUMN, L5B_COLUMN, BAND_COLUMN):
+for column in (L5_COLUMN, L5B_COLUMN, BAND_COLUMN, EN_COLUMN):
     d.pcell("pmos", column, P_ROW, w="2u", l="0.13u", ng=1)
     d.box("GatPoly", column + 0.34, P_ROW + 2.18, column + 0.47, N_ROW - 0.18)
 d.pcell("nmos", L5_COLUMN, N_ROW, w="1u", l="0.13u", ng=1)
-d.pcell("nmos", L5B_COLUMN, N_ROW, w="2u", l="0.13u", ng=1)
-d.pcell("nmos", BAND_COLUMN, N_ROW, w="2u", l="0.13u", ng=1)
-d.pcell("ptap1", 44.0, 179.0, w="1u", l="1u")
+for column in (L5B_COLUMN, BAND_COLUMN, EN_COLUMN):
+    d.pcell("nmos", column, N_ROW, w="3u", l="0.13u", ng=1)
+d.pcell("ptap1", 45.5, 179.0, w="1u", l="1u")
 
 # XSW from the CSW bottom plate to MPU
 join("Metal1", "Metal5", 33.7, 168.5, 35.0, 170.5)
@@ -261,16 +262,16 @@ d.box("Metal1", 34.9, 169.0, 35.83, 169.5)
 # VDD to the PMOS sources
 d.box("Metal1", 38.05, 169.03, 51.5, 169.5)
 d.box("Metal1", 39.2, 169.5, 40.0, 171.9)
-d.box("Metal1", L5_COLUMN + 0.07, 171.5, BAND_COLUMN + 0.8, 171.9)
-for x in (L5_COLUMN + 0.07, L5B_COLUMN + 0.07, BAND_COLUMN + 0.58):
+d.box("Metal1", L5_COLUMN + 0.07, 171.5, EN_COLUMN + 0.8, 171.9)
+for x in (L5_COLUMN + 0.07, L5B_COLUMN + 0.07, BAND_COLUMN + 0.58, EN_COLUMN + 0.58):
     d.box("Metal1", x, 171.5, x + 0.16, P_ROW)
 join("Metal1", "Metal3", 49.5, 168.8, 52.5, 171.0)
 d.box("Metal3", 49.5, 168.8, 52.5, HEIGHT)
 
 # VSS to the NMOS sources
-for x in (L5_COLUMN + 0.07, BAND_COLUMN + 0.58):
+for x in (L5_COLUMN + 0.07, EN_COLUMN + 0.58):
     d.box("Metal1", x, N_ROW + 0.5, x + 0.16, 183.3)
-d.box("Metal1", 44.08, 179.0, 44.92, 183.3)
+d.box("Metal1", 45.58, 179.0, 46.42, 183.3)
 
 # L5
 gate_tap(36.1, 176.3, L5_COLUMN + 0.4)
@@ -285,20 +286,27 @@ d.box("Metal1", L5_COLUMN + 0.58, 176.95, 38.75, 177.25)
 
 # BAND
 gate_tap(42.85, 177.1, BAND_COLUMN + 0.4)
-d.box("Metal2", 42.6, 176.85, 47.0, 177.35)
-d.box("Metal2", 46.5, 176.85, 47.0, 191.5)
+d.box("Metal2", 42.6, 176.85, 43.1, 192.0)
+d.box("Metal2", 42.6, 191.5, 48.5, 192.0)
 d.box("Metal2", 45.5, 191.5, 48.5, HEIGHT)
 
-# NANDMID
-for x in (L5B_COLUMN + 0.58, BAND_COLUMN + 0.07):
-    d.box("Metal1", x, N_ROW + 2.0, x + 0.16, 181.2)
-d.box("Metal1", L5B_COLUMN + 0.58, 180.9, BAND_COLUMN + 0.23, 181.2)
+# EN from its pad on the east edge
+gate_tap(45.35, 177.1, EN_COLUMN + 0.4)
+d.box("Metal2", 45.1, 162.5, 45.6, 177.35)
+d.box("Metal2", 45.1, 162.5, 51.0, 164.5)
+join("Metal2", "Metal3", 51.0, 162.0, WIDTH, 165.0)
+
+# NANDMID and NANDLOW
+for x in (L5B_COLUMN + 0.58, BAND_COLUMN + 0.07, BAND_COLUMN + 0.58, EN_COLUMN + 0.07):
+    d.box("Metal1", x, STACK_TOP - 0.1, x + 0.16, STACK_TOP + 0.7)
+d.box("Metal1", L5B_COLUMN + 0.58, STACK_TOP + 0.4, BAND_COLUMN + 0.23, STACK_TOP + 0.7)
+d.box("Metal1", BAND_COLUMN + 0.58, STACK_TOP + 0.4, EN_COLUMN + 0.23, STACK_TOP + 0.7)
 
 # SEL1 to MPU, the NAND and the MSW gate strap
 d.box("Metal1", L5B_COLUMN + 0.07, 174.9, L5B_COLUMN + 0.23, N_ROW)
-for x in (L5B_COLUMN + 0.58, BAND_COLUMN + 0.07):
+for x in (L5B_COLUMN + 0.58, BAND_COLUMN + 0.07, EN_COLUMN + 0.07):
     d.box("Metal1", x, P_ROW + 2.0, x + 0.16, 175.2)
-d.box("Metal1", L5B_COLUMN + 0.07, 174.9, BAND_COLUMN + 0.23, 175.2)
+d.box("Metal1", L5B_COLUMN + 0.07, 174.9, EN_COLUMN + 0.23, 175.2)
 via_row("Metal1", "Metal2", 40.5, 174.95, 40.7, 175.15)
 d.box("Metal2", 34.0, 174.85, 40.9, 175.25)
 d.box("GatPoly", 36.1, 169.68, 36.7, 170.5)
@@ -323,6 +331,7 @@ d.label("VG", "Metal4", 43.5, HEIGHT - 0.5)
 d.label("VCAS", "Metal4", 9.5, HEIGHT - 0.5)
 d.label("BAND", "Metal2", 47.0, HEIGHT - 0.5)
 d.label("L5", "Metal2", 38.0, HEIGHT - 0.5)
+d.label("EN", "Metal3", 52.5, 163.5)
 d.label("VDD", "Metal3", 51.0, HEIGHT - 0.5)
 d.label("VSS", "Metal3", 28.5, HEIGHT - 0.5)
 d.label("VSS", "Metal3", 27.0, 0.5)

@@ -170,12 +170,18 @@ def peak(path):
     return middle - 0.25 * (left - right) * offset, table.scale[top] + offset * step
 
 
-def main():
+def run_folder():
+    """signoff's run folder, where the decks find header.spice and cells.spice."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
         given = Path(os.environ[variable])
         if given.resolve() != (folder / name).resolve() or not given.is_file():
             raise MeasureError(f"{variable} is {given}, the decks read {folder / name}")
+    return folder
+
+
+def main():
+    folder = run_folder()
     bond_wire, tank_inductor = board_values("bond_wire", "ls"), board_values("tank_inductor", "lt")
 
     # BLOCK RUNS

@@ -4,6 +4,7 @@
 .include fit.spice
 .include model/klaro_lna.spice
 .include benches/board.spice
+.include benches/pins.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9 tone=1m
 .options method=trap

@@ -3,6 +3,7 @@
 .include header.spice
 .include cells.spice
 .include benches/board.spice
+.include benches/pins.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9
 .options sparse

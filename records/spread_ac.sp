@@ -1,6 +1,7 @@
 * klaro-lna spread record: ac gain, S11 and supply power of the stand-in top with an ideal reference
 .include records/spread_top.spice
 .include benches/board.spice
+.include benches/pins.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * klaro-lna spread record: a 1 mV tone through the stand-in top with an ideal reference, in transient
 .include records/spread_top.spice
 .include benches/board.spice
+.include benches/pins.spice
 .include benches/fixture.spice
 .param band=0 l5=0 f0=1.2276e9
 * KLU solves the extracted core's transient 20 to 30% faster than the sparse solver, with the same figures.

@@ -4,6 +4,7 @@
 .include header.spice
 .include cells.spice
 .include benches/board.spice
+.include benches/pins.spice
 .include benches/fixture.spice
 .param tone={sqrt(0.4 * pwr(10, level / 10))}
 * Trapezoidal at 20 ps, as the iip3 bench, because gear damps the tank's tone.

@@ -53,23 +53,57 @@ def test_input_garbled_line_fails(tmp_path):
 
 # TANK BANK
 def write_tank(folder, band, capacitance, quality):
-    frequency = sweep(BANDS[band])
+    frequency = sweep(BANDS[band.split("_")[0]])
     susceptance = 2 * np.pi * frequency * capacitance
     write_table(folder / f"tank_{band}.dat", {"frequency": frequency, "y_re": susceptance / quality, "y_im": susceptance})
+
+
+def write_trim(folder, default, steps):
+    """The L2 bank at codes 000, 101 and 110 about a default bank, from each bit's net step."""
+    for code, capacitance in (("000", default - steps[2]), ("101", default + steps[0]), ("110", default + steps[1])):
+        write_tank(folder, f"l2_{code}", capacitance, 120.0)
 
 
 def test_tank_capacitance_and_q(tmp_path):
     write_tank(tmp_path, "l2", 4.0e-12, 120.0)
     write_tank(tmp_path, "l1", 2.3e-12, 55.0)
     write_tank(tmp_path, "l5", 4.4e-12, 90.0)
+    write_trim(tmp_path, 4.0e-12, (0.14e-12, 0.28e-12, 0.56e-12))
     values = figures(run_script("tank", tmp_path))
     assert values == {"c_l2_pf": pytest.approx(4.0, rel=1e-5), "q_l2": pytest.approx(120.0, rel=1e-5),
+                      "trim_step0_pf": pytest.approx(0.14, rel=1e-4), "trim_step1_pf": pytest.approx(0.28, rel=1e-4),
+                      "trim_step2_pf": pytest.approx(0.56, rel=1e-4), "trim_ratio_1": pytest.approx(2.0, rel=1e-4),
+                      "trim_ratio_2": pytest.approx(4.0, rel=1e-4),
                       "c_l1_pf": pytest.approx(2.3, rel=1e-5), "q_l1": pytest.approx(55.0, rel=1e-5),
                       "c_l5_pf": pytest.approx(4.4, rel=1e-5), "q_l5": pytest.approx(90.0, rel=1e-5)}
 
 
+def test_tank_weight4_at_unit_size(tmp_path):
+    # The planted trim fault: TRIM2 steps the bank by one unit, so its ratio reads 1.
+    write_tank(tmp_path, "l2", 4.0e-12, 120.0)
+    write_tank(tmp_path, "l1", 2.3e-12, 55.0)
+    write_tank(tmp_path, "l5", 4.4e-12, 90.0)
+    write_trim(tmp_path, 4.0e-12, (0.14e-12, 0.28e-12, 0.14e-12))
+    assert figures(run_script("tank", tmp_path))["trim_ratio_2"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_tank_trim_bit_stepping_down_fails(tmp_path):
+    # TRIM0 wired inverted takes a plate out where it should add one.
+    write_tank(tmp_path, "l2", 4.0e-12, 120.0)
+    write_trim(tmp_path, 4.0e-12, (-0.14e-12, 0.28e-12, 0.56e-12))
+    assert_fails(run_script("tank", tmp_path), "trim bit 0 steps the bank by -0.14 pF, not upward")
+
+
+def test_tank_missing_trim_sweep_fails(tmp_path):
+    write_tank(tmp_path, "l2", 4.0e-12, 120.0)
+    write_trim(tmp_path, 4.0e-12, (0.14e-12, 0.28e-12, 0.56e-12))
+    (tmp_path / "tank_l2_110.dat").unlink()
+    assert_fails(run_script("tank", tmp_path), "tank_l2_110.dat")
+
+
 def test_tank_with_inductive_bank_fails(tmp_path):
     write_tank(tmp_path, "l2", 4.0e-12, 120.0)
+    write_trim(tmp_path, 4.0e-12, (0.14e-12, 0.28e-12, 0.56e-12))
     write_tank(tmp_path, "l1", -2.3e-12, -55.0)
     assert_fails(run_script("tank", tmp_path), "tank_l1.dat: susceptance")
 

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPTS = ("ac", "noise", "sparams", "startup", "tone", "iip3", "loop", "input", "tank", "mirror", "isolation", "pad",
-           "reference")
+           "reference", "enable")
 
 
 # HELPERS

@@ -5,14 +5,11 @@
 .include benches/board.spice
 .param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}
-EBAND bandsrc 0 vdd 0 {band}
-RBAND bandsrc band 1k
-EL5 l5src 0 vdd 0 {l5}
-RL5 l5src l5 1k
+.include benches/pins.spice
 VOUT vdd out 0
 XLS src 0 bond_wire f0={f0}
 IIN 0 rfin dc 0 ac 1
-XDUT rfin src out band l5 vdd 0 klaro_lna
+XDUT rfin src out band l5 en trim0 trim1 trim2 vdd 0 klaro_lna
 
 .control
 set wr_singlescale

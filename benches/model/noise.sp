@@ -1,5 +1,5 @@
 * klaro-lna model fit: noise of the IP referred to the source EMF, OUT held at the supply
-* The source resistor, the board's inductor losses and the BAND and L5 resistors are noiseless, and OUT sits on a
+* The source resistor, the board's inductor losses and the pin drive's resistors are noiseless, and OUT sits on a
 * noiseless 1 ohm to the supply, so every noise source left is the IP's own.
 .include header.spice
 .include cells.spice
@@ -7,14 +7,13 @@
 .param band=0 l5=0 f0=1.2276e9
 .options sparse
 VDD vdd 0 {vdd}
-EBAND bandsrc 0 vdd 0 {band}
-RBAND bandsrc band 1k noisy=0
+.include benches/pins.spice
 V1 emf 0 dc 0 ac 1
 RS emf in 50 noisy=0
 XBOARD in rfin src lsgnd board f0={f0} noisy=0
 VLS lsgnd 0 0
 ROUT vdd out 1 noisy=0
-XDUT rfin src out band l5 vdd 0 klaro_lna
+XDUT rfin src out band l5 en trim0 trim1 trim2 vdd 0 klaro_lna
 
 .control
 set wr_singlescale

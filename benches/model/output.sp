@@ -5,15 +5,12 @@
 .include benches/board.spice
 .param band=0 l5=0 f0=1.2276e9
 VDD vdd 0 {vdd}
-EBAND bandsrc 0 vdd 0 {band}
-RBAND bandsrc band 1k
-EL5 l5src 0 vdd 0 {l5}
-RL5 l5src l5 1k
+.include benches/pins.spice
 VOUT out 0 dc {vdd} ac 1
 RS in 0 50
 XBOARD in rfin src lsgnd board f0={f0}
 VLS lsgnd 0 0
-XDUT rfin src out band l5 vdd 0 klaro_lna
+XDUT rfin src out band l5 en trim0 trim1 trim2 vdd 0 klaro_lna
 
 .control
 set wr_singlescale

@@ -10,17 +10,14 @@
 .param band=0 l5=0 f0=1.2276e9
 .csparam supply_volts={vdd} load_l2={rload_l2} load_l1={rload_l1} load_l5={rload_l5}
 VDD vdd 0 {vdd}
-EBAND bandsrc 0 vdd 0 {band}
-RBAND bandsrc band 1k
-EL5 l5src 0 vdd 0 {l5}
-RL5 l5src l5 1k
+.include benches/pins.spice
 VLOAD load 0 {vdd}
 VOUT load feed 0
 RLOAD feed out 1m
 XLS src 0 bond_wire f0={f0}
 VRF drive 0 0
 RDRIVE drive rfin 1e12
-XDUT rfin src out band l5 vdd 0 klaro_lna
+XDUT rfin src out band l5 en trim0 trim1 trim2 vdd 0 klaro_lna
 
 .control
 set wr_singlescale

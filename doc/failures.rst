@@ -359,3 +359,27 @@ The mode-change record runs 10 µs of transient at 25 ps steps with a tone at th
 the whole IP 40 ns of it took 30 s (one ngspice thread, 2026-12-24 21:25 UTC), which puts one 10 µs run near two
 hours and the seven changes past the session. On the schematic netlists the same 40 ns took 6 s, so records/modes.py
 runs there; the wake-up and shutdown rows in CI stay on the extraction.
+
+The decoder fault's layout hunk after the decoder gained EN
+-----------------------------------------------------------
+
+The first clean-clone CI run of commit dd406e0 (2026-12-24 22:20 UTC) ended SIGNOFF FAIL for klaro_lna: the
+decoder_l5 fault's patch no longer applied to layout/lna_tank.py, whose decoder had been redrawn with EN in both
+NANDs, so the fault could not be planted, and a fault that cannot be planted fails. Every row of the specification
+and of our own passed in that run, and the other three faults of klaro_lna were caught. The patch's layout hunk now
+takes the L5 switch's gate strap and MPU5's gate off SEL5 and up to SEL1 over Metal3, where the decoder has no
+wire; on the patched copy lna_tank's DRC and LVS pass (``signoff run signoff/lna_tank.toml --only drc,lvs``), and
+the fault fails gain_l2 at 17.51 dB at ss_hot.
+
+The start-up pull-down fault simulated the unpatched reference
+--------------------------------------------------------------
+
+In the clean-clone CI run of commit 229fa3f (2026-12-24 23:09 UTC) the startup_pulldown fault was not caught: its
+shutdown figures equalled the clean run's to six digits (0.206 µA at tt). Its build log shows bias_ref's GDS
+remade and klaro_lna's not, and its extraction held 926 devices, as many as the unpatched IP, so the benches ran on
+the reference with MOFFSU still in place. In the first CI run of dd406e0 the same fault had been caught. The cause
+of the missed remake was not found: patched copies of that run's tree, built alone, four at a time under one make
+jobserver, and with make -j3, remade klaro_lna's GDS every time. Built so, with MOFFSU gone, the IP draws 131.4 µA
+with EN low at tt in every band (``signoff sim signoff/klaro_lna.toml enable --corner tt`` in the copy,
+2026-12-24 23:55 UTC). Each fault of klaro_lna.toml now builds with ``make -B netlists layout``, which remakes every
+netlist and layout whatever their times, about 26 s a fault.

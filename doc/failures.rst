@@ -375,11 +375,27 @@ The start-up pull-down fault simulated the unpatched reference
 --------------------------------------------------------------
 
 In the clean-clone CI run of commit 229fa3f (2026-12-24 23:09 UTC) the startup_pulldown fault was not caught: its
-shutdown figures equalled the clean run's to six digits (0.206 µA at tt). Its build log shows bias_ref's GDS
-remade and klaro_lna's not, and its extraction held 926 devices, as many as the unpatched IP, so the benches ran on
-the reference with MOFFSU still in place. In the first CI run of dd406e0 the same fault had been caught. The cause
-of the missed remake was not found: patched copies of that run's tree, built alone, four at a time under one make
+shutdown figures equalled the clean run's to six digits (0.206 µA at tt). Its build log shows bias_ref's GDS remade
+and klaro_lna's not, and its extraction held 926 devices, as many as the unpatched IP, so the benches ran on the
+reference with MOFFSU still in place. In the first CI run of dd406e0 the same fault had been caught. The cause of
+the missed remake was not found: patched copies of that run's tree, built alone, four at a time under one make
 jobserver, and with make -j3, remade klaro_lna's GDS every time. Built so, with MOFFSU gone, the IP draws 131.4 µA
-with EN low at tt in every band (``signoff sim signoff/klaro_lna.toml enable --corner tt`` in the copy,
-2026-12-24 23:55 UTC). Each fault of klaro_lna.toml now builds with ``make -B netlists layout``, which remakes every
-netlist and layout whatever their times, about 26 s a fault.
+with EN low at tt in every band (``signoff sim signoff/klaro_lna.toml enable --corner tt`` in the copy, started
+2026-12-24 about 23:37 UTC). Each fault of klaro_lna.toml now builds with ``make -B netlists layout``, which remakes
+every netlist and layout whatever their times, about 26 s a fault.
+
+A fault's extraction on the unpatched layout a second time
+----------------------------------------------------------
+
+The clean-clone CI run of commit 068511c (started 2026-12-25 00:08 UTC, 17 minutes 32 seconds) ended SIGNOFF FAIL
+for klaro_lna: every row of the specification and of our own passed (57 of 57), and startup_pulldown, startup_cut and
+ref_resistor were caught, but decoder_l5 read gain_l2 at 19.914 dB at ss_hot, the clean IP's figure. Its build log
+shows every netlist and layout remade (``make -B``), and its extracted nets carried none of the schematic's names, as
+where layout and schematic differ; the flattened layout that signoff extracted equalled the clean IP's on every layer
+(a KLayout XOR of the two flat GDS files, layer by layer, found no difference). So in that copy, as in the run of
+229fa3f, the layout that reached the extraction was the one from before the patch. The same fault planted alone on a
+fresh clone (``signoff run signoff/klaro_lna.toml --only faults`` under ``make -j3``) read 17.506 dB at ss_hot and was
+caught, and four patched copies built side by side under one make jobserver each held the patched layout. The cause
+was not found. Each fault's build now removes the copy's build/gds and build/netlist before it makes them, so that a
+layout from before the patch cannot stand in for one made after it (a KLayout script that wrote nothing now fails
+the build), and it lists the checksums of the layout scripts and the GDS files in its log.

@@ -6,7 +6,12 @@ BASE_PYTHON := $(shell readlink -f "$$(command -v python3)")
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := lna_input lna_tank bias_mirror lna_core bias_ref rfin_pad src_pad klaro_lna
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes each preprocessed PCell module to the temporary folder under a fixed name and
+# removes it after loading, so two KLayout runs that start together on one temporary folder break each other's
+# load, and KLayout then skips the script and exits 0. Each run therefore has a temporary folder of its own,
+# named by its target; the folder's path is absolute, for a copy of the tree as much as for the tree itself.
+KLAYOUT = mkdir -p $(CURDIR)/build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PDK_ROOT ?= /opt/pdk
 
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs ss_hot_bcs
@@ -33,10 +38,14 @@ build/gds/lna_core.gds: build/gds/lna_input.gds build/gds/lna_tank.gds build/gds
 build/gds/klaro_lna.gds: build/gds/lna_core.gds build/gds/bias_ref.gds build/gds/rfin_pad.gds build/gds/src_pad.gds
 build/gds/rfin_pad.gds build/gds/src_pad.gds: layout/pad.py
 
+# The old GDS goes first, so that a run that writes nothing cannot leave it standing, and an ERROR in KLayout's
+# log fails the cell even where KLayout exits 0.
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
+	@rm -f $@
 	$(KLAYOUT) -r $< -rd output=$@ >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { cat build/gds/$*.log; echo "no GDS from $<"; exit 1; }
+	@! grep -q 'ERROR' build/gds/$*.log || { cat build/gds/$*.log; echo "KLayout reported an error on $<"; rm -f $@; exit 1; }
 
 # The IP's LEF abstract: a PIN on each port's labelled metal, and OBS over the rest of the metal.
 lef: build/lef/klaro_lna.lef

@@ -384,18 +384,24 @@ with EN low at tt in every band (``signoff sim signoff/klaro_lna.toml enable --c
 2026-12-24 about 23:37 UTC). Each fault of klaro_lna.toml now builds with ``make -B netlists layout``, which remakes
 every netlist and layout whatever their times, about 26 s a fault.
 
-A fault's extraction on the unpatched layout a second time
-----------------------------------------------------------
+A fault's extraction on the unpatched layout a second time: KLayout runs sharing one temporary folder
+----------------------------------------------------------------------------------------------------------
 
 The clean-clone CI run of commit 068511c (started 2026-12-25 00:08 UTC, 17 minutes 32 seconds) ended SIGNOFF FAIL
 for klaro_lna: every row of the specification and of our own passed (57 of 57), and startup_pulldown, startup_cut and
 ref_resistor were caught, but decoder_l5 read gain_l2 at 19.914 dB at ss_hot, the clean IP's figure. Its build log
-shows every netlist and layout remade (``make -B``), and its extracted nets carried none of the schematic's names, as
-where layout and schematic differ; the flattened layout that signoff extracted equalled the clean IP's on every layer
-(a KLayout XOR of the two flat GDS files, layer by layer, found no difference). So in that copy, as in the run of
-229fa3f, the layout that reached the extraction was the one from before the patch. The same fault planted alone on a
-fresh clone (``signoff run signoff/klaro_lna.toml --only faults`` under ``make -j3``) read 17.506 dB at ss_hot and was
-caught, and four patched copies built side by side under one make jobserver each held the patched layout. The cause
-was not found. Each fault's build now removes the copy's build/gds and build/netlist before it makes them, so that a
-layout from before the patch cannot stand in for one made after it (a KLayout script that wrote nothing now fails
-the build), and it lists the checksums of the layout scripts and the GDS files in its log.
+showed every netlist and layout remade (``make -B``), yet the flattened layout that signoff extracted equalled the
+clean IP's on every layer (a KLayout XOR of the two flat GDS files, layer by layer, found no difference). The same
+fault planted alone on a fresh clone (``signoff run signoff/klaro_lna.toml --only faults`` under ``make -j3``) read
+17.506 dB at ss_hot and was caught.
+
+The next CI run (commit 6f24779, whose fault builds first removed the copy's build/gds) named the cause: a build
+failed with "no GDS from layout/lna_core.py", and KLayout's log held ``FileNotFoundError: /tmp/pnpMPA_code_pre.py``
+from the kit's PCell library. That library writes each PCell module, preprocessed, to the temporary folder under a
+fixed name, loads it and removes it. signoff runs a fault's build with TMPDIR=/tmp, four faults build side by side,
+and two KLayout runs that start together remove each other's file; the one that fails loses its PCell library in
+KLayout's start-up macro, skips our script and exits 0, so the GDS copied in from before the patch stood. That is
+how startup_pulldown in the run of 229fa3f and decoder_l5 in the run of 068511c ran on unpatched layouts. Eight
+copies built side by side five times with TMPDIR=/tmp (``make -j2 -B layout`` in each, 2026-12-25 01:10 UTC) left
+KLayout logs with that error in every round, and every build exited 0; with the fix, the same 40 builds left none. Each KLayout run of the Makefile now has a temporary folder of its own
+under build/tmp, the old GDS is removed before the run, and an ERROR in KLayout's log fails the cell.

@@ -6,7 +6,9 @@ the ranges allow, once and outside CI, with the benches of ``make crossings`` (r
 2026-12-24 from 17:14 to 17:33 UTC, on one extraction of the whole IP with the third band and the board of Ls
 1.12 nH and Lt 4.6 nH. The runs went through ``signoff sim`` one bench and one crossing at a time, one after another,
 beside the records run. iip3 and loop were not run there. The earlier crossing runs, on the dual-band IP and its
-older boards, held every limit too and are replaced by this one.
+older boards, held every limit too and are replaced by this one. Those runs came before EN and the tank trim, which
+lower the gain at tt by 0.2 to 0.3 dB (doc/failures.rst), and were not repeated on the IP with them. The enable
+bench, added to ``make crossings`` with EN, was run at ff_hot_low alone (last section).
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +81,34 @@ further, so no new row was added.
 The switch-node check of the design review (each pull-up within 0.2 V of VDD in L1 at ff, 85 C, 1.08 V) was made on
 lna_tank's own extraction with an operating point, which read XT 24 mV and X5 8 mV below VDD. The Cext switch node
 was checked on the dual-band schematics of 2026-12-23. Neither was repeated on the whole IP.
+
+Shutdown at ff, 85 C
+--------------------
+
+The enable bench ran once at the crossing ff_hot_low (ff, 1.08 V, 85 C, res and cap bcs), on the extraction of the
+IP with EN and the tank trim as committed in dd406e0 (``signoff sim records/crossings.toml enable --corner
+ff_hot_low --samples 0``, 2026-12-24, ended 21:45 UTC). The other crossings were not run with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - L2
+     - L1
+     - L5
+   * - supply current with EN low for 10 µs (µA)
+     - 1.69
+     - 1.70
+     - 1.70
+   * - stage current 10 µs after EN rises, off its final value (%)
+     - 0.015
+     - 0.026
+     - 0.014
+   * - time until the stage current stays within 2% (µs)
+     - 5.56
+     - 5.97
+     - 5.53
+
+The shutdown current misses our own 1 µA there, which the enable rows hold at the four CI corners only; the plan
+expected about 1.5 µA of leakage at this crossing. The pending list holds it as a listed case. How the 1.7 µA divides
+among the devices was not simulated. The wake-up holds.

@@ -12,7 +12,8 @@ real-part match gm·Ls/Ctot and the input resonance cannot both hold at one bias
 about 0.61 of Ctot at L2. Each band therefore has its own Cext and its own bias current. L2 and L5 switch in the
 input's Cext plate, L1 leaves it off and runs 2.5 mA in M1 against 4.6 mA in L2 and 4.85 mA in L5. L5 lies 4.2% below
 L2, and its slightly higher current keeps its match on L2's Cext (see Band states). The load tank's MIM bank has a
-plate for L2 and L5 and a second one for L5 alone.
+plate for L2 and L5, a second one for L5 alone, and three binary-weighted trim plates on TRIM0 to TRIM2 that take up
+the MIM corner. EN powers the IP down.
 
 Block diagram
 -------------
@@ -26,12 +27,12 @@ Block diagram
                               |      --> lna_input: M1/M2 cascode, Cext plate, |--- OUT ---+--- mixer Gm
                               |          switch, Rg from VG                    |           |
      GND --Ls--bond--------SRC|<-- src_pad: pad over a VSS shield, ESD         |   lna_tank: MIM bank,
-                              |    junction to VDD                             |   L2 and L5 plates
+                              |    junction to VDD                             |   L2, L5, trim plates
                               |    bias_mirror: cascode source with branches   |           |
                               |    A, B and C, low-voltage cascode mirror      |       Lt to VDD
                               |      ^ IREF                                    |
                               |    bias_ref: beta multiplier with start-up     |
-                              |    BAND, L5 --> a decoder in each block        |
+                              |    BAND, L5, EN, TRIM0-2: decoders per block   |
                               +------------------------------------------------+
 
 Every block is drawn. lna_input, lna_tank and bias_mirror are placed together as lna_core, and lna_core, bias_ref and
@@ -80,6 +81,97 @@ lna_input has no plate of L5's own. A switched plate from RFIN through its switc
 to VSS in L1 and L2, through the switch's junction and gate overlap, and any such plate lowered L1's real part below
 what the -15 dB S11 aim allows (doc/failures.rst). L5 lies 4.2% under L2, and with branch C's two units its input is
 matched on L2's Cext.
+
+Enable and power-down
+---------------------
+
+EN at 1 runs the IP and at 0 powers it down. Each block inverts EN itself with a transistor inverter beside its
+switches, and every power-down switch is a shunt to a rail, so none sits in series with a bias path:
+
+- bias_ref: MOFFVP holds the PMOS mirror gate VP at VDD, MOFFVN the NMOS gate VN at VSS, and MOFFSU the start-up node
+  at VSS, so that the start-up branch cannot lift the loop while EN is low.
+- bias_mirror: MOFFIREF pulls the mirror's input IREF to VDD, because once bias_ref is off that net floats near 0.9 V
+  and its source units would copy their leakage into VG and VCAS; MOFFVG and MOFFVCAS pull VG and VCAS to VSS, so M1
+  and M2 carry no current and RFIN rests at VSS through Rg.
+- lna_input and lna_tank: EN enters every decode NAND of a band or trim switch, so with EN low every switch gate is
+  high, every PMOS pull-up is off and no switch holds a voltage across it. OUT rests at VDD through Lt.
+
+With EN high the switches add only their off junctions and leakage. The enable bench holds EN low for 10 µs at full
+supply, then steps it high with a 1 ns edge through 1 kΩ, at 20 ns time steps, in every band. The shutdown current
+is the mean supply current from 9.0 to 9.9 µs; the wake-up row is the input-stage current's distance from its final
+value 10 µs after EN rises, at most 2%. Both are rows of our own at the four CI corners, and the results table
+(Results) gives them with the time until the stage current first stays within 2%. The wake-up is set by M1's gate
+charging through Rg into Cm and Ctot: with Cm of 47 pF, Rg·(Cm + Ctot) is 1.05 µs at res wcs, and Cm must stay
+between 33 and 47 pF for the 10 µs to hold (design review, finding 22).
+
+At the crossing ff, 85 C, 1.08 V with the passives' best case, outside the CI corners, the shutdown current reads 1.69
+µA in L2 and 1.70 µA in L1 and L5, over our 1 µA, while the wake-up holds (doc/crossings.rst, run of 2026-12-24
+21:45 UTC). The plan expected about 1.5 µA of leakage there; the pending list holds the miss.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - State
+     - Supply current
+   * - EN 1, BAND and L5 as in Band states
+     - L2, L1 or L5, amplifying
+     - the supply power in the results table, over 1.2 V
+   * - EN 0, any BAND, L5 and trim code
+     - powered down, OUT at VDD through Lt, RFIN at VSS through Rg
+     - the shutdown current in the results table, 1 µA or less at every CI corner
+   * - EN rising
+     - the reference restarts, the mirror follows, M1's gate charges
+     - stage current within 2% 10 µs after the edge (wake-up row in the results table)
+
+Changes at run time, BAND and L5 between the bands and EN in both directions, are recorded with the time until the
+gain stays within 0.5 dB of its final value in doc/modes.rst (``make modes``, outside CI), which names its run.
+
+Tank trim
+---------
+
+The MIM corner moves every cap_cmim by about ±9%, and the tank's resonance with it by about ±4.5%, so at the ss and ff
+corners the default code leaves the centre gain 0.3 to 1.2 dB under what the best code gives (results table). lna_tank
+therefore holds three trim plates from OUT to VSS, weighted 1, 2 and 4 as repeated unit plates of 11 µm square, each
+weight through its own NMOS switch (70 µm a unit) with a PMOS pull-up on its bottom node as the band plates have.
+TRIMk at 1 switches weight 2^k into the bank. The default code 100 holds the weight-4 plates in, and the fixed plate
+is smaller by them, so the tank is centred at tt at the default code, where every row of the specification is
+measured. A unit's net step, the plate less its off branch, is 0.137 pF at tt in L2, and TRIM1 and TRIM2 step 2.05 and
+4.19 times that (lna_tank's own rows, 1.8 to 2.2 and 3.6 to 4.4). Codes 000 to 111 span four steps down and three up
+from the default, which covers L5's shift at the MIM's best case (design review, finding 24). Higher codes lower the
+tank's frequency.
+
+The trim search runs, in one ngspice process per corner, an ac sweep of 21 points across ±5% of each band centre at
+each of the eight codes, and takes the code with the highest centre gain. Its rows hold that code's centre gain at
+18 dB or more and its distance from the tank's own peak at 0.3 dB or less, at every CI corner in every band. The codes
+and the gains at the default and the best code are in the results table. The curve below shows the gain at ss_hot at
+the default and the best code in each band.
+
+.. image:: plot_trim.png
+
+The code holds the weight-4 plates in through their switch in every band, and that branch lowers the bank Q at tt
+(54.9 in L2, 32.0 in L1 and 71.4 in L5, against 73.5, 43.9 and 124 without the trim), which costs 0.2 to 0.3 dB of
+gain at tt against the IP without it (doc/failures.rst).
+
+Finding the trim code
+---------------------
+
+The code follows the die's MIM capacitance, which moves the three bands together, but the bands' best codes lie one
+or two steps apart at a corner (results table), so a receiver finds and stores a code for each band it uses, in
+either of two ways:
+
+- At test time: apply a tone at the band centre at a level well under the 1 dB point (-45 dBm), step the code through
+  its eight values and keep the one with the highest output; store it in the chip's fuses or non-volatile memory.
+- In the field, without a tone: the LNA's own output noise is shaped by the tank, so the receiver's spectrum of its
+  own noise, with no antenna signal above it, peaks at the tank's resonance. At each code find the frequency of that
+  peak, and keep the code whose peak lies nearest the band centre.
+
+Either search takes eight settings of a static pin; TRIM0 to TRIM2 are static, so the receiver sets the code while
+the LNA is enabled and lets the switch nodes settle before it reads; that settling was not simulated here, and the
+pull-ups' channel into a switch node's capacitance puts it, by estimate, well under 1 µs.
 
 Pins
 ----
@@ -218,6 +310,14 @@ rows are the same as L2's and L1's.
      - within 1 dB in each band, every corner
    * - IIP3 at tt (stretch)
      - at least -15 dBm
+   * - supply current with EN low for 10 µs (our own row)
+     - at most 1 µA, every corner
+   * - stage current 10 µs after EN rises (our own row)
+     - within 2% of its final value, every corner
+   * - centre gain at the trim search's best code (our own row)
+     - at least 18 dB, every corner
+   * - that gain under the tank's peak at the best code (our own row)
+     - at most 0.3 dB, every corner
 
 .. include:: results.rst
 
@@ -326,20 +426,39 @@ while their third-order products come from the stage on its load line at small d
 Layout
 ------
 
-klaro_lna measures 273.0 × 479.1 µm (130,794 µm², the pads included). rfin_pad sits on the west edge level with the
-core's RFIN pin, and src_pad on the south edge under lna_input's SRC bus, so that the two bond wires leave at right
-angles. A TopMetal1 and TopMetal2 strap 21 µm wide carries SRC from its pad to the bus and joins the bus along its
-length, 0.07 Ω in all by the estimate in layout/klaro_lna.py. bias_ref lies north of the core with its IREF pin over
-the mirror's. OUT leaves east on TopMetal1, away from both pads, and the supplies of the pads and bias_ref come down
-two trunks between rfin_pad and the SRC strap. BAND runs on a Metal2 trunk and L5 on a Metal4 trunk beside it in the
-channel between lna_input and lna_tank. lna_core itself measures 145.9 × 286.3 µm, bias_ref 146.8 × 93.7 µm and each
-pad cell 89.4 × 75 µm. lna_tank places the L5 plate west of the fixed plate, each switched plate over its own
-switch, and bias_mirror's source array holds the reference and branches A, B and C in one common-centroid pattern
-of 4 rows of 15 inside a ring of dummies.
+klaro_lna measures 275.0 × 479.1 µm (131,753 µm², the pads included), drawn from 1 µm above its origin, so its LEF
+abstract gives 275 × 480.1 µm. rfin_pad sits on the west edge level with the core's RFIN pin, and src_pad on the
+south edge under lna_input's SRC bus, so that the two bond wires leave at right angles. A TopMetal1 and TopMetal2
+strap 21 µm wide carries SRC from its pad to the bus and joins the bus along its length, 0.07 Ω in all by the
+estimate in layout/klaro_lna.py. bias_ref lies north of the core with its IREF pin over the mirror's. OUT leaves
+east on TopMetal1, away from both pads, and the supplies of the pads and bias_ref come down two trunks between
+rfin_pad and the SRC strap. BAND runs on a Metal2 trunk and L5 on a Metal4 trunk beside it in the channel between
+lna_input and lna_tank. EN runs on a Metal4 trunk from lna_tank's north pin up through lna_core to bias_ref's south
+pin, and takes lna_input's and bias_mirror's pins on the way; TRIM0 to TRIM2 run straight south on Metal2 from
+lna_tank to the IP's south edge, east of src_pad. lna_core itself measures 149.6 × 286.3 µm, bias_ref 146.8 × 93.7
+µm and each pad cell 89.4 × 75 µm. lna_tank places the L5 plate west of the fixed plate, each switched plate over
+its own switch, and its seven trim unit plates in a row south of them, each over its own row of 20 switch fingers,
+and bias_mirror's source array holds the reference and branches A, B and C in one common-centroid pattern of 4 rows
+of 15 inside a ring of dummies.
 
 .. image:: layout_klaro_lna.png
 
 .. image:: layout_lna_core.png
+
+Touchstone files
+----------------
+
+``make touchstone`` runs the sp bench at the four CI corners on the extraction of the whole IP, with the default trim
+code, and writes the two-port from 0.1 to 10 GHz (40 points a decade) between the board input (port 1, 50 Ω, ahead
+of Cm, Lg and Ls) and the mixer input (port 2, 50 Ω behind a DC block, with the mixer load and Lt in place) for each
+band and corner into build/touchstone/klaro_lna_BAND_CORNER.s2p, twelve files. The files are built, not committed.
+
+LEF abstract
+------------
+
+``make lef`` writes build/lef/klaro_lna.lef from the drawn GDS (layout/lef.py): CLASS BLOCK, the IP's size, a PIN on
+each port's labelled metal and OBS over the rest of the metal, layer by layer. klaro_lna_layout.toml names it, and
+signoff's lef check compares it with the layout in every CI run.
 
 Supply power
 ------------

@@ -6,7 +6,7 @@ concrete cases by hand and from the kit and ngspice sources, without circuit sim
 later added two cases on layout and extraction (rows 9 and 10). Each case below held for the plan. The last column
 names the test or run that covers it now. "The sign-off run" is the whole CI run of commit a28791b on 2026-12-24 on
 a clean clone, which simulates one extraction of the whole IP at every corner. Rows 20 and 22 to 26 came with the
-third band, and the runs they cite are named in them.
+third band, the enable and the trim, and name the runs they cite.
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +164,9 @@ Third round
 
 After the specification was signed off, the plan gained the whole IP as one drawn cell (bias_ref drawn, RFIN and SRC
 pads with ESD junctions in the match), a measured reference spread and a third band. One reviewer read the changed
-plan with small ngspice decks on stand-ins for the parts not drawn yet. Rows 16 to 19 and 21 are covered below. Row
-20 belongs to the third band, which is not built yet and stands in the pending list.
+plan with small ngspice decks on stand-ins for the parts not drawn yet. Rows 16 to 26 are covered below; rows 22 to
+24 came with the enable and the trim, and EN enters lna_input and lna_tank too, beyond the plan's port table, because
+their switch decoders drive every switch gate high when it is low.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +216,7 @@ plan with small ngspice decks on stand-ins for the parts not drawn yet. Rows 16 
      - The slip drives lna_tank's L5 switch and its pull-up from the first element's decode in place of SEL5, which
        leaves the L5 plate on in L2.
      - The decoder_l5 fault (tests/faults/decoder_l5.patch, schematic and layout alike), caught by gain_l2 at
-       17.57 dB at ss_hot in the clean-clone CI run of commit 83afb98. lna_tank's bank_c_l2 leaves its window at the
+       17.51 dB at ss_hot in the clean-clone CI run of commit dc41216. lna_tank's bank_c_l2 leaves its window at the
        ss corners too.
    * - 21
      - A wider MN2 starts the reference without its start-up at 85 C, which would hide the start-up fault.
@@ -229,25 +230,33 @@ plan with small ngspice decks on stand-ins for the parts not drawn yet. Rows 16 
      - serious
      - Cm 33 to 47 pF, and Rg·(Cm + Ctot) of 1.2 µs or less at res wcs. The board keeps Cm at 47 pF, which with
        Rg at 21.7 kΩ (res wcs) and Ctot near 1.2 pF gives 1.05 µs.
-     - The enable bench's wake-up row, which comes with the enable pin and is not built yet.
+     - The enable bench's wake rows in the clean-clone CI run of commit dc41216: 10 µs after EN rises the stage
+       current lies 0.151% or less from its final value at the four CI corners in every band, and first stays within
+       2% after 5.13 to 7.13 µs. The board keeps Cm at 47 pF.
    * - 23
      - With EN low, bias_mirror's IREF net floats near 0.9 V and copies leakage into the VG and VCAS pull-downs,
        and an off switch across its on pull-up leaks 1.5 µA at ff, 85 C.
      - serious
      - EN low pulls IREF to VDD and drives every band and trim switch gate high.
-     - The enable bench's shutdown row and the enable fault, which come with the enable pin and are not built yet.
+     - The enable bench's shutdown rows in the clean-clone CI run of commit dc41216: 0.061 to 0.376 µA at the four
+       CI corners. The startup_pulldown fault (the start-up node without its EN pull-down) fails shutdown_l2 at 67.3
+       to 235.8 µA. At the crossing ff, 85 C, 1.08 V the shutdown current reads 1.69 to 1.70 µA (doc/crossings.rst),
+       over our 1 µA, near the 1.5 µA that the finding expected there; the pending list holds it.
    * - 24
      - A 0.12 pF weight-1 trim plate leaves L5's centre about 0.25 dB under the tank's peak at ff_cold.
      - minor
      - Weight-1 plate of about 0.18 pF at Lt = 4.0 nH (0.16 pF at 4.6 nH), the net step stated as the plate less
        its off branch.
-     - The trim search's distance row at ff_cold in L5, which comes with the trim and is not built yet.
+     - The weight-1 plate is an 11 µm square unit, whose net step is 0.137 pF at tt, under the 0.16 pF named here,
+       and three steps upward still reach L5's centre at ff_cold: trim_distance_l5 at ff_cold in the clean-clone CI
+       run of commit dc41216 reads 0.006 dB at the best code 111, and every band and corner 0.034 dB or less
+       against our 0.3 dB.
    * - 25
      - L5 at 1.095 of L2's transconductance draws about 6.5 mW at tt, 7.4 mW at IREF's +3σ.
      - minor
      - L5's budget is 6.3 mW at tt. The longer Ls (1.12 nH) raised the real part, so branch C adds only 2 units
        to L2's 42, and the L5 Cext plate was left out (doc/failures.rst).
-     - power_l5 in the clean-clone CI run of commit 83afb98: 6.05 mW at tt. doc/spread.rst (``make spread``, run
+     - power_l5 in the clean-clone CI run of commit dc41216: 6.05 mW at tt. doc/spread.rst (``make spread``, run
        of 2026-12-24 17:34 UTC) reads 6.92 mW in L5 at tt at IREF's +3σ, and no row fails at ±3σ.
    * - 26
      - The CI time estimate started from one fast run, and L5, the enable and the trim add about 86 CPU minutes.
@@ -257,4 +266,5 @@ plan with small ngspice decks on stand-ins for the parts not drawn yet. Rows 16 
        its time (doc/failures.rst). The start-up record ends at 60 µs in place of 100 µs: read at 60 µs, the
        100 µs records of 2026-12-24 16:40 UTC at tt gave the same settle and power to four digits. The loop record
        ends at 200 ns in place of 300 ns, and its overshoot stays 0 in every band.
-     - The clean-clone CI run of commit 83afb98 took 19 minutes 13 seconds (README).
+     - The clean-clone CI run of commit dc41216, with L5, the enable and the trim, took 16 minutes 56 seconds
+       (README).

@@ -128,7 +128,9 @@ Modes
      - stage current within 2% 10 µs after the edge (wake-up row in the results table)
 
 Changes at run time, BAND and L5 between the bands and EN in both directions, are recorded with the time until the
-gain stays within 0.5 dB of its final value in doc/modes.rst (``make modes``, outside CI), which names its run.
+gain stays within 0.5 dB of its final value in doc/modes.rst (``make modes``, outside CI), which names its run. On
+the extraction at tt (run started 2026-12-25 02:03 UTC) the gain settles in 1.4 to 1.6 µs between L1 and L2 or L5,
+in 0.02 µs or less between L2 and L5, in 3.5 µs after EN rises and in 0.4 µs after it falls.
 
 Tank trim
 ---------
@@ -448,10 +450,11 @@ of 15 inside a ring of dummies.
 Touchstone files
 ----------------
 
-``make touchstone`` runs the sp bench at the four CI corners on the extraction of the whole IP, with the default trim
-code, and writes the two-port from 0.1 to 10 GHz (40 points a decade) between the board input (port 1, 50 Ω, ahead
-of Cm, Lg and Ls) and the mixer input (port 2, 50 Ω behind a DC block, with the mixer load and Lt in place) for each
-band and corner into build/touchstone/klaro_lna_BAND_CORNER.s2p, twelve files. The files are built, not committed.
+``make touchstone`` runs the sp bench at the four CI corners on the extraction of the whole IP, with the default
+trim code, and writes the two-port from 0.1 to 10 GHz (400 points a decade, 0.58% apart, so that every band centre
+lies within 0.3% of a point) between the board input (port 1, 50 Ω, ahead of Cm, Lg and Ls) and the mixer input
+(port 2, 50 Ω behind a DC block, with the mixer load and Lt in place) for each band and corner into
+build/touchstone/klaro_lna_BAND_CORNER.s2p, twelve files. The files are built, not committed.
 
 LEF abstract
 ------------

@@ -352,13 +352,17 @@ shrinks TRIM2's net step: at 1.5 times the width the estimated step ratio falls 
 the width to about 3.5, outside the row's 3.6 to 4.4. The switches stay as drawn; the function gain aim of 22.0 dB at
 tt, which L1 had missed by 0.004 dB, now misses by more, and the pending row gain_target holds the new best.
 
-The mode-change record on the schematic
----------------------------------------
+The mode-change record on the extraction
+----------------------------------------
 
-The mode-change record runs 10 µs of transient at 25 ps steps with a tone at the band centre. On the extraction of
-the whole IP 40 ns of it took 30 s (one ngspice thread, 2026-12-24 21:25 UTC), which puts one 10 µs run near two
-hours and the seven changes past the session. On the schematic netlists the same 40 ns took 6 s, so records/modes.py
-runs there; the wake-up and shutdown rows in CI stay on the extraction.
+The mode-change record first ran 10 µs of transient at 25 ps steps with a tone at the band centre. On the extraction
+of the whole IP 40 ns of it took 30 s (one ngspice thread, 2026-12-24 21:25 UTC), which put one run near two hours,
+so its first run went on the schematic netlists, which lack the wiring's capacitance: their tanks sit above the band
+at code 100, and its gain after the change to L1 read 20.41 dB against the extraction's 21.70 dB. The record now
+holds 6 µs with the pin change at 1 µs, 5 µs after it, more than the slowest settling seen on the schematic (3.7 µs
+after EN rises), and runs on the extraction at tt in seven workers: the run started 2026-12-25 02:03 UTC took 73
+minutes (``make modes``), and its figures are in the mode-change record. ``records/modes.py --schematic`` still runs
+the schematic in about 15 minutes.
 
 The decoder fault's layout hunk after the decoder gained EN
 -----------------------------------------------------------

@@ -102,7 +102,8 @@ The trim gives back 0.8 to 1.2 dB at the ss and ff corners. At the crossing ff, 
 corners, the shutdown current reads 1.69 to 1.70 µA, over our 1 µA (doc/crossings.rst, signoff/pending). A receiver
 finds its code with a tone at test time or from the peak of its own noise spectrum (datasheet, Finding the trim
 code). BAND, L5 and EN changed at run time, with the time until the gain settles within 0.5 dB, are in
-doc/modes.rst (`make modes`).
+doc/modes.rst (`make modes`, run on the extraction at tt, started 2026-12-25 02:03 UTC): 1.4 to 1.6 µs between L1
+and L2 or L5, 0.02 µs or less between L2 and L5, 3.5 µs after EN rises and 0.4 µs after it falls.
 
 ## Pins
 

@@ -266,5 +266,7 @@ their switch decoders drive every switch gate high when it is low.
        its time (doc/failures.rst). The start-up record ends at 60 µs in place of 100 µs: read at 60 µs, the
        100 µs records of 2026-12-24 16:40 UTC at tt gave the same settle and power to four digits. The loop record
        ends at 200 ns in place of 300 ns, and its overshoot stays 0 in every band.
-     - The clean-clone CI run of commit dc41216, with L5, the enable and the trim, took 16 minutes 56 seconds
-       (README).
+     - The clean-clone CI run of commit dc41216, with L5, the enable and the trim, took 16 minutes 56 seconds;
+       that of commit 4a812b8, whose sp bench sweeps 400 points a decade in place of 40, took 21 minutes 55
+       seconds with every figure of the results table the same (README). Run alone, the sp bench took 35 s at
+       the four corners against 26 s at 40 a decade (2026-12-25); the rest of the difference was not traced.

@@ -54,7 +54,7 @@ make touchstone # the two-port per band and corner, into build/touchstone/
 make lef        # the LEF abstract, into build/lef/klaro_lna.lef
 ```
 
-The table comes from one clean-clone run of `.ci/run` (commit dc41216, 2026-12-25), which took 16 minutes 56 seconds
+The table comes from one clean-clone run of `.ci/run` (commit 4a812b8, 2026-12-25), which took 21 minutes 55 seconds
 on this machine's 8 cores and in which every configuration ended SIGNOFF PASS, every planted fault caught. Every bench
 runs on one Magic extraction of the whole IP (capacitance only), pads and bias_ref included, so no row is met on a
 schematic, and every row of the specification is measured at the default trim code 100. Ten mismatch samples at tt

@@ -11,8 +11,8 @@ CBLOCK out port2 1u
 V2 port2 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
-* 400 points a decade, 0.58% apart: every band centre lies within 0.3% of a point in the touchstone files
-* (at 40 a decade the point nearest L2 lay 2.6% off); the minima of K and B1 agree within 0.1% at both
+* 400 points a decade put every band centre within 0.3% of a point in the touchstone files.
+* At 40 a decade the point nearest L2 lay 2.6% off.
 * wrs2p of ngspice 45 stops with "No Rbase vector given" unless the reference impedance is set by hand
 sp dec 400 1e8 1e10
 let Rbase = 50

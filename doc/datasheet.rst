@@ -135,16 +135,16 @@ in 0.02 µs or less between L2 and L5, in 3.5 µs after EN rises and in 0.4 µs 
 Tank trim
 ---------
 
-The MIM corner moves every cap_cmim by about ±9%, and the tank's resonance with it by about ±4.5%, so at the ss and ff
-corners the default code leaves the centre gain 0.3 to 1.2 dB under what the best code gives (results table). lna_tank
-therefore holds three trim plates from OUT to VSS, weighted 1, 2 and 4 as repeated unit plates of 11 µm square, each
-weight through its own NMOS switch (70 µm a unit) with a PMOS pull-up on its bottom node as the band plates have.
-TRIMk at 1 switches weight 2^k into the bank. The default code 100 holds the weight-4 plates in, and the fixed plate
-is smaller by them, so the tank is centred at tt at the default code, where every row of the specification is
-measured. A unit's net step, the plate less its off branch, is 0.137 pF at tt in L2, and TRIM1 and TRIM2 step 2.05 and
-4.19 times that (lna_tank's own rows, 1.8 to 2.2 and 3.6 to 4.4). Codes 000 to 111 span four steps down and three up
-from the default, which covers L5's shift at the MIM's best case (design review, finding 24). Higher codes lower the
-tank's frequency.
+The MIM corner moves every cap_cmim by about ±9%, and the tank's resonance with it by about ±4.5%, so at the ss and
+ff corners the default code leaves the centre gain 0.3 to 1.2 dB under what the best code gives (results table).
+lna_tank therefore holds three trim plates from OUT to VSS, weighted 1, 2 and 4 as repeated unit plates of 11 µm
+square, each weight through its own NMOS switch (70 µm a unit) with a PMOS pull-up on its bottom node as the band
+plates have. TRIMk at 1 switches weight 2^k into the bank. The default code 100 holds the weight-4 plates in, and
+the fixed plate is smaller by them, so the tank is centred at tt at the default code, where every row of the
+specification is measured. A unit's net step, the plate less its off branch, is 0.137 pF at tt in L2, and TRIM1 and
+TRIM2 step 2.05 and 4.19 times that, against lna_tank's own rows of 1.8 to 2.2 and 3.6 to 4.4 (lna_tank's extraction
+in the CI run of the results table). Codes 000 to 111 span four steps down and three up from the default, which
+covers L5's shift at the MIM's best case (design review, finding 24). Higher codes lower the tank's frequency.
 
 The trim search runs, in one ngspice process per corner, an ac sweep of 21 points across ±5% of each band centre at
 each of the eight codes, and takes the code with the highest centre gain. Its rows hold that code's centre gain at

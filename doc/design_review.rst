@@ -268,5 +268,6 @@ their switch decoders drive every switch gate high when it is low.
        ends at 200 ns in place of 300 ns, and its overshoot stays 0 in every band.
      - The clean-clone CI run of commit dc41216, with L5, the enable and the trim, took 16 minutes 56 seconds;
        that of commit 4a812b8, whose sp bench sweeps 400 points a decade in place of 40, took 21 minutes 55
-       seconds with every figure of the results table the same (README). Run alone, the sp bench took 35 s at
-       the four corners against 26 s at 40 a decade (2026-12-25); the rest of the difference was not traced.
+       seconds with every figure of the results table the same (README). Run alone on the extraction, the sp
+       bench took 35 s at the four corners against 26 s at 40 a decade (2026-12-25). The rest of the difference
+       was not traced.

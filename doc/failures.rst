@@ -360,7 +360,7 @@ of the whole IP 40 ns of it took 30 s (one ngspice thread, 2026-12-24 21:25 UTC)
 so its first run went on the schematic netlists, which lack the wiring's capacitance: their tanks sit above the band
 at code 100, and its gain after the change to L1 read 20.41 dB against the extraction's 21.70 dB. The record now
 holds 6 µs with the pin change at 1 µs, 5 µs after it, more than the slowest settling seen on the schematic (3.7 µs
-after EN rises), and runs on the extraction at tt in seven workers: the run started 2026-12-25 02:03 UTC took 73
+after EN rises), and runs on the extraction at tt in seven workers. The run started 2026-12-25 02:03 UTC took 73
 minutes (``make modes``), and its figures are in the mode-change record. ``records/modes.py --schematic`` still runs
 the schematic in about 15 minutes.
 

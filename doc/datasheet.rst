@@ -223,7 +223,8 @@ RFIN and SRC are bond pads of the IP. The other pins are labelled on metal for t
    * - VSS
      - Metal3
      - supply
-     - ground, one net with the substrate
+     - ground, one net with the substrate, tied to the board's ground with no series inductance (see Operating
+       conditions)
 
 Operating conditions
 --------------------
@@ -249,6 +250,12 @@ Operating conditions
      - the RFIN and SRC bond wires leave at right angles, uncoupled (see Bonding rule)
    * - load
      - the mixer's transconductor: 26 µm square MIM coupling, rppd gate bias, 20 µm NMOS
+   * - rails
+     - VSS and VDD reach the board's ground and supply with no series inductance in every figure here. Inductance
+       in series with VSS couples OUT back to the input through the IP's ground returns and can take K below 1, so
+       VSS needs the lowest-inductance ground that the package offers.
+   * - input level
+     - well under the input 1 dB compression point (see Linearity)
 
 The board set was chosen once for all three bands. Ls at 1.12 nH raises the input's real part, which the pads'
 85 fF at RFIN had taken down to about 33 Ω on the old 0.95 nH, to about 37 Ω in every band, and Lt at 4.6 nH gives
@@ -378,6 +385,10 @@ one tone at the centre. IIP3 comes from the 3:1 line through the three lowest le
      - -17.6 dBm
      - -17.8 dBm
      - model
+
+OUT swings about VDD, so near the input 1 dB compression point M2's drain and the off trim switches see more than
+the kit's 1.6 V limit for sg13_lv devices. The compression and IIP3 figures characterise the IP and are no rated
+input level.
 
 The model lands within 1 dB of the transistors on both figures in every band: its 1 dB point within 0.5 dB and its
 IIP3 within 0.9 dB. The transistors' IIP3 lies 12.5 to 13.6 dB above their 1 dB point, far more than the 9.6 dB of a

@@ -117,7 +117,7 @@ and L2 or L5, 0.02 µs or less between L2 and L5, 3.5 µs after EN rises and 0.4
 | EN | Metal4 | 1 runs the IP, 0 powers it down; may change at run time |
 | TRIM0, TRIM1, TRIM2 | Metal2, south edge | tank trim code, TRIM2 the most significant; static; 100 is the default, at which every row is measured |
 | VDD | Metal4 | 1.2 V |
-| VSS | Metal3 | ground, one net with the substrate |
+| VSS | Metal3 | ground, one net with the substrate, tied to the board's ground with no series inductance (datasheet, Operating conditions) |
 
 ## Planted faults
 

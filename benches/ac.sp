@@ -1,4 +1,4 @@
-* klaro-lna ac: gain from the source EMF and input match in both bands
+* klaro-lna ac: gain from the source EMF and input match in every band
 .include design/klaro_lna.spice
 .include benches/board.spice
 .include benches/pins.spice

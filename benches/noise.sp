@@ -1,4 +1,4 @@
-* klaro-lna noise: noise referred to the source EMF in both bands
+* klaro-lna noise: noise referred to the source EMF in every band
 * The source resistor is noiseless, so the figure is F = 1 + vn^2/(4 k 290 K 50 ohm) at any temperature.
 * The summary points of each sweep give every device's own noise. They are written whole, because the extracted
 * core renames M1's fingers, and the measurement takes M1's gate-resistance share from every rgate source in them.
